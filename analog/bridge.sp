@@ -1,0 +1,30 @@
+.subckt bridge vdda vss refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b
+
+* fed-back output select
+xn_fp  f vop f_odd_b vss  sg13_hv_nmos w=4u l=0.45u ng=2  ; carries the stator and pad charge every phi1
+xp_fp  f vop f_odd   vdda sg13_hv_pmos w=8u l=0.4u  ng=2
+xn_fn  f von f_odd   vss  sg13_hv_nmos w=4u l=0.45u ng=2
+xp_fn  f von f_odd_b vdda sg13_hv_pmos w=8u l=0.4u  ng=2
+
+* stator 1
+xn_s1f s1 f    st_f      vss  sg13_hv_nmos w=2u l=0.45u ng=1
+xp_s1f s1 f    st_f_b    vdda sg13_hv_pmos w=4u l=0.4u  ng=1
+xp_s1p s1 refp st_even_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1  ; 2.4 V needs only the pmos
+xn_s1n s1 refn st_odd    vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; 0.6 V needs only the nmos
+
+* stator 2
+xn_s2f s2 f    st_f      vss  sg13_hv_nmos w=2u l=0.45u ng=1
+xp_s2f s2 f    st_f_b    vdda sg13_hv_pmos w=4u l=0.4u  ng=1
+xp_s2p s2 refp st_odd_b  vdda sg13_hv_pmos w=4u l=0.4u  ng=1
+xn_s2n s2 refn st_even   vss  sg13_hv_nmos w=2u l=0.45u ng=1
+
+* proof mass
+xn_pmf pm f    pm_f      vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small, its charge lands on all of C_PM
+xp_pmf pm f    pm_f_b    vdda sg13_hv_pmos w=1u   l=0.4u  ng=1
+
+* wiring
+xc_f  f  vss cparasitic c=30f
+xc_s1 s1 vss cparasitic c=15f
+xc_s2 s2 vss cparasitic c=15f
+xc_pm pm vss cparasitic c=15f
+.ends

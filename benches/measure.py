@@ -1,0 +1,284 @@
+"""Figures of the laucap benches, taken from the data files that their decks write.
+
+Each deck writes its vectors with ngspice's wrdata (one scale column, a header
+of names) into its run folder; `python3 -m benches.measure BENCH` reads them
+there ($SIGNOFF_DIR) and prints `name = value` lines.  Anything missing or
+unreadable raises MeasureError, and the command exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE = 0.225  # V, Vref * 0.25
+WAKE_BAND = 1e-3 * FULL_SCALE
+SAMPLE = 1.25e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def load(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise MeasureError(f"{path}: rows and header differ in length")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: rows[:, i] for i, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no vector {name}")
+    return data[name]
+
+
+# edges and settling
+
+def crossings(t, y, level, falling):
+    """Times at which y crosses level in the given direction, interpolated."""
+    above = y > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def settle_time(t, y, start, tolerance):
+    """Time from start until y stays within tolerance (relative) of its final value."""
+    final = y[-1]
+    if final == 0:
+        raise MeasureError("final value is zero, no relative band")
+    outside = np.nonzero((np.abs(y - final) > tolerance * abs(final)) & (t >= start))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t) or t[last + 1] > t[0] + 0.8 * (t[-1] - t[0]):
+        raise MeasureError("not settled within the first 80 % of the record")
+    return t[last + 1] - start
+
+
+def phase_margin(frequency, real, imaginary):
+    """Phase margin in degrees of a loop gain T (positive at low frequency)."""
+    gain = np.hypot(real, imaginary)
+    phase = np.unwrap(np.arctan2(imaginary, real))
+    if gain[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    if phase[0] < -math.pi / 2 or phase[0] > math.pi / 2:
+        raise MeasureError("loop gain is not positive at the lowest frequency")
+    below = np.nonzero(gain < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below one")
+    i = below[0]
+    x0, x1 = math.log(gain[i - 1]), math.log(gain[i])
+    weight = x0 / (x0 - x1)
+    crossing = phase[i - 1] + weight * (phase[i] - phase[i - 1])
+    return 180.0 + math.degrees(crossing)
+
+
+# sampled channel output
+
+def samples(data, vddl):
+    """Vo, hold common mode and dC/C at the end of each phi3 (VALID falling)."""
+    t = column(data, "time")
+    ends = crossings(t, column(data, "v(valid)"), vddl / 2, falling=True)
+    if len(ends) < 4:
+        raise MeasureError("fewer than four samples")
+    at = ends - 1e-9
+    vop = np.interp(at, t, column(data, "v(vop)"))
+    von = np.interp(at, t, column(data, "v(von)"))
+    mid = (np.interp(at, t, column(data, "v(refp)")) + np.interp(at, t, column(data, "v(refn)"))) / 2
+    vref = (np.interp(at, t, column(data, "v(refp)")) - np.interp(at, t, column(data, "v(refn)"))) / 2
+    dcc = np.interp(at, t, column(data, "v(dcc)"))
+    return {"t": ends, "vo": (vop - von) / 2, "cm": (vop + von) / 2 - mid, "vref": vref, "dcc": dcc}
+
+
+def pairs(values):
+    """Mean of each sample with the one before it (an even and an odd sample)."""
+    return (values[1:] + values[:-1]) / 2
+
+
+def segments(dcc):
+    """Index ranges [start, end) of runs of equal dC/C."""
+    rounded = np.round(dcc, 4)
+    edges = [0] + [i for i in range(1, len(rounded)) if rounded[i] != rounded[i - 1]] + [len(rounded)]
+    return [(edges[i], edges[i + 1]) for i in range(len(edges) - 1)]
+
+
+def loop_gain(errors):
+    """L from the ratio of successive errors, e[k+1] = (1 - L) e[k]."""
+    big = np.abs(errors) > max(1e-3, 0.02 * np.max(np.abs(errors)))
+    ratios = [errors[k + 1] / errors[k] for k in range(len(errors) - 1) if big[k] and big[k + 1]]
+    if len(ratios) < 2:
+        raise MeasureError("too few settling samples to estimate L")
+    return 1.0 - float(np.median(ratios))
+
+
+def conversion(data, vddl, run_start, first_index=0):
+    """Figures of a staircase run: settled Vo of each step against Vref dC/C."""
+    s = samples(data, vddl)
+    vo_pair = pairs(s["vo"])
+    t_pair = s["t"][1:]
+    dcc = s["dcc"][1:]
+    in_run = t_pair > run_start
+    steps = []
+    for start, end in segments(dcc):
+        if end - start < 4:
+            continue
+        settled = vo_pair[end - 1]
+        ideal = s["vref"][end] * dcc[end - 1]
+        steps.append({"dcc": dcc[end - 1], "vo": settled, "error": settled - ideal,
+                      "start": start, "end": end, "vref": s["vref"][end]})
+    if len(steps) < 2:
+        raise MeasureError("fewer than two settled steps")
+    figures = {}
+    plus = [x for x in steps if abs(x["dcc"] - 0.2) < 1e-3]
+    minus = [x for x in steps if abs(x["dcc"] + 0.2) < 1e-3]
+    if not plus or not minus:
+        raise MeasureError("the run has no settled step at dC/C = +0.2 and -0.2")
+    slope = (plus[0]["vo"] - minus[0]["vo"]) / (plus[0]["vref"] * 0.2 - minus[0]["vref"] * -0.2)
+    figures["gain_error_pct"] = abs(slope - 1) * 100
+    figures["reading_error_mv"] = max(abs(x["error"]) for x in steps) * 1e3
+    first = steps[0]
+    window = slice(first["start"], first["end"])
+    errors = vo_pair[window] - first["vo"]
+    times = t_pair[window]
+    running = in_run[window]
+    figures["loop_gain"] = loop_gain(errors[running])
+    outside = np.nonzero(np.abs(errors) > WAKE_BAND)[0]
+    if len(outside) and outside[-1] + 1 >= len(errors) - 1:
+        raise MeasureError("first step not settled to 0.1 % of full scale")
+    settled_at = times[outside[-1] + 1] if len(outside) else times[0]
+    figures["wakeup_us"] = (settled_at - run_start) * 1e6
+    figures["hold_cm_offset_mv"] = float(np.mean(s["cm"][first["end"] - 1:first["end"] + 1])) * 1e3
+    for x in steps:
+        figures[f"vo_mv_at_{x['dcc']:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")] = x["vo"] * 1e3
+    return figures
+
+
+def power(data, vdd, vddl, start, stop):
+    t = column(data, "time")
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("no data in the power window")
+    p = -column(data, "i(vdda)") * vdd - column(data, "i(vddl)") * vddl
+    tw, pw = t[window], p[window]
+    energy = float(np.sum((pw[1:] + pw[:-1]) / 2 * np.diff(tw)))
+    return energy / (tw[-1] - tw[0])
+
+
+# benches
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def bench_channel(folder):
+    data = load(os.path.join(folder, "channel.dat"))
+    vddl = parameter("vddl")
+    en = crossings(column(data, "time"), column(data, "v(en)"), vddl / 2, falling=False)
+    if len(en) != 1:
+        raise MeasureError("EN must rise once")
+    figures = conversion(data, vddl, en[0])
+    s = samples(data, vddl)
+    figures["power_mw"] = power(data, parameter("vdd"), vddl, s["t"][-9], s["t"][-1]) * 1e3
+    return figures
+
+
+def bench_testmode(folder):
+    data = load(os.path.join(folder, "testmode.dat"))
+    vddl = parameter("vddl")
+    en = crossings(column(data, "time"), column(data, "v(en)"), vddl / 2, falling=False)
+    if len(en) != 1:
+        raise MeasureError("EN must rise once")
+    figures = conversion(data, vddl, en[0])
+    return {key: figures[key] for key in ("gain_error_pct", "reading_error_mv", "loop_gain", "hold_cm_offset_mv")}
+
+
+def bench_bias(folder):
+    data = load(os.path.join(folder, "bias.dat"))
+    t = column(data, "time")
+    edge = crossings(t, column(data, "v(en_edge)"), parameter("vdd") / 2, falling=False)
+    if len(edge) != 1:
+        raise MeasureError("the enable edge must rise once")
+    ramp_end = crossings(t, column(data, "v(vdda_ramp)"), 0.999 * parameter("vdd"), falling=False)
+    if len(ramp_end) != 1:
+        raise MeasureError("the supply ramp must end once")
+    after_edge = settle_time(t, column(data, "i(vsense_edge)"), edge[0], 0.05)
+    after_ramp = settle_time(t, column(data, "i(vsense_ramp)"), ramp_end[0], 0.05)
+    return {"start_edge_us": after_edge * 1e6, "start_ramp_us": after_ramp * 1e6,
+            "start_us": max(after_edge, after_ramp) * 1e6}
+
+
+def bench_gm_offset(folder):
+    data = load(os.path.join(folder, "gm_offset.dat"))
+    vddl = parameter("vddl")
+    t = column(data, "time")
+    ends = crossings(t, column(data, "v(valid)"), vddl / 2, falling=True)
+    if len(ends) < 8:
+        raise MeasureError("fewer than eight samples")
+    at = ends - 1e-9
+    diff = np.interp(at, t, column(data, "v(int_p)")) - np.interp(at, t, column(data, "v(int_n)"))
+    step = np.interp(at, t, column(data, "v(step)"))
+    # per-sample integrator change with no input, and with a known pm step
+    moves = np.diff(diff)
+    applied = step[1:]
+    quiet = moves[np.abs(applied) < 1e-6][2:]
+    driven = moves[np.abs(applied) >= 1e-6]
+    if len(quiet) < 2 or len(driven) < 2:
+        raise MeasureError("too few samples with and without the step")
+    gain = float(np.mean(driven[1:] - np.mean(quiet)) / np.mean(applied[np.abs(applied) >= 1e-6][1:]))
+    if gain <= 0:
+        raise MeasureError("the integrator moves against the applied step")
+    return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain}
+
+
+BENCHES = {"channel": bench_channel, "testmode": bench_testmode, "bias": bench_bias,
+           "gm_offset": bench_gm_offset}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m benches.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
