@@ -83,8 +83,9 @@ def phase_margin(frequency, real, imaginary):
     phase = np.unwrap(np.arctan2(imaginary, real))
     if gain[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    if phase[0] < -math.pi / 2 or phase[0] > math.pi / 2:
-        raise MeasureError("loop gain is not positive at the lowest frequency")
+    # a finite-gain loop starts near 0 degrees and an integrating one near -90
+    if not -100 <= math.degrees(phase[0]) <= 20:
+        raise MeasureError("loop gain does not start as negative feedback")
     below = np.nonzero(gain < 1)[0]
     if len(below) == 0:
         raise MeasureError("loop gain never falls below one")
@@ -125,9 +126,13 @@ def segments(dcc):
 
 
 def loop_gain(errors):
-    """L from the ratio of successive errors, e[k+1] = (1 - L) e[k]."""
+    """L from the ratio of successive errors, e[k+1] = (1 - L) e[k], once the loop runs."""
+    moving = [k for k in range(len(errors) - 1) if abs(errors[k + 1]) < 0.9 * abs(errors[k])]
+    if not moving:
+        raise MeasureError("the error never shrinks")
     big = np.abs(errors) > max(1e-3, 0.02 * np.max(np.abs(errors)))
-    ratios = [errors[k + 1] / errors[k] for k in range(len(errors) - 1) if big[k] and big[k + 1]]
+    # the first pair mixes a held sample with a running one
+    ratios = [errors[k + 1] / errors[k] for k in range(moving[0] + 1, len(errors) - 1) if big[k] and big[k + 1]]
     if len(ratios) < 2:
         raise MeasureError("too few settling samples to estimate L")
     return 1.0 - float(np.median(ratios))
@@ -252,11 +257,13 @@ def bench_gm_offset(folder):
     # per-sample integrator change with no input, and with a known pm step
     moves = np.diff(diff)
     applied = step[1:]
-    quiet = moves[np.abs(applied) < 1e-6][2:]
-    driven = moves[np.abs(applied) >= 1e-6]
-    if len(quiet) < 2 or len(driven) < 2:
+    driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]
+    if len(driven_at) < 3 or driven_at[0] < 3:
         raise MeasureError("too few samples with and without the step")
-    gain = float(np.mean(driven[1:] - np.mean(quiet)) / np.mean(applied[np.abs(applied) >= 1e-6][1:]))
+    # the three samples before the step, and the step's samples but its first
+    quiet = moves[driven_at[0] - 3:driven_at[0]]
+    driven = moves[driven_at[1:]]
+    gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:]]))
     if gain <= 0:
         raise MeasureError("the integrator moves against the applied step")
     return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain}

@@ -1,0 +1,66 @@
+channel: the whole laucap channel converting the bench sensor from EN
+.include ../analog/laucap_control.sp
+.include ../analog/laucap.sp
+
+.param vcm_shift=0
+.param tb=1406.75n
+.param tsample=1.25u
+* sensor steps land mid-phi1, while S1, S2 and PM are all at F
+.param tstep1={tb + 32*tsample + 195n}
+.param tstep2={tb + 46*tsample + 195n}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vrefp refp_src 0 2.4
+rrefp refp_src refp 50
+vrefn refn_src 0 0.6
+rrefn refn_src refn 50
+vvcm vcm_src 0 {1.5 + vcm_shift}
+rvcm vcm_src vcm 50
+
+* clock and pins through 50 ohm, 1 ns edges
+vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
+rrst rst_src rst_n 50
+* EN rises 2 ns after a sample boundary, so it waits one whole sample
+ven en_src 0 pwl(0 0 {tb + 2n} 0 {tb + 3n} {vddl})
+ren en_src en 50
+vtest_en test_en 0 0
+vtest_sign test_sign 0 0
+vtest_run test_run 0 0
+
+* bench sensor: C1 = 1 pF (1 + x), C2 = 1 pF (1 - x)
+vdcc dcc 0 pwl(0 0.2 {tstep1} 0.2 {tstep1 + 20n} -0.2 {tstep2} -0.2 {tstep2 + 20n} 0.25)
+c1 s1 pm 1p
+c2 s2 pm 1p
+b1 s1 pm i=ddt(1p*v(dcc)*v(s1,pm))
+b2 s2 pm i=ddt(-1p*v(dcc)*v(s2,pm))
+csub pm 0 2p
+cpad_s1 s1 0 0.3p
+cpad_s2 s2 0 0.3p
+cpad_pm pm 0 0.3p
+
+* next stage: 1 pF a side sampled in phi3
+s_next_p vop next_p valid 0 sample_switch
+s_next_n von next_n valid 0 sample_switch
+c_next_p next_p 0 1p
+c_next_n next_n 0 1p
+.model sample_switch sw vt={vddl/2} vh=0.05 ron=500 roff=1e12
+
+x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run test_done valid laucap
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1n 77u
+rusage totaltime
+if length(time) < 1000
+  echo "error: transient did not run"
+  quit 1
+end
+linearize v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+wrdata channel.dat v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+.endc
+.end

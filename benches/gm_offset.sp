@@ -1,0 +1,66 @@
+gm_offset: residual input offset of the auto-zeroed gm stage with its switches
+.include ../analog/laucap_control.sp
+
+.param tb=1406.75n
+.param tsample=1.25u
+.param cpm=4.6p
+.param cinj=46f
+.param vstep=0.1
+* six quiet samples after the reset, then six with a known pm step in phi2 and phi3
+.param tdrive={tb + 17*tsample}
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vvcm vcm_src 0 1.5
+rvcm vcm_src vcm 50
+vrefp refp_src 0 2.4
+rrefp refp_src refp 50
+vrefn refn_src 0 0.6
+rrefn refn_src refn 50
+vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 {tb + 2n} 0 {tb + 3n} {vddl})
+ren en_src en 50
+vtest_en test_en 0 0
+vtest_sign test_sign 0 0
+vtest_run test_run 0 0
+
+* the hold stage's place: F at the reference midpoint through a driver's impedance
+vhold hold_src 0 1.5
+rhold_p hold_src vop 200
+rhold_n hold_src von 200
+
+x_control vdda 0 vddl clk rst_n en test_en test_sign test_run test_done valid
++ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b f_odd f_odd_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b laucap_control
+x_bias vdda 0 enable enable_b ib_gm ib_int ib_hold bias
+x_gm vdda 0 ib_gm enable enable_b vcm f pm sum_p sum_n az az_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b gm
+x_int vdda 0 ib_int enable enable_b vcm sum_p sum_n int_p int_n int_cds int_cds_b int_run int_run_b int_rst int_rst_b integrator
+x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b bridge
+xn_hold_load ib_hold ib_hold 0 0 sg13_hv_nmos w=8u l=2u ng=2
+
+* pm load, stator pads, and the calibration step
+c_pm pm 0 {cpm}
+cpad_s1 s1 0 0.3p
+cpad_s2 s2 0 0.3p
+* steps up just after phi2 opens and back in phi1, while pm sits at F
+vinj inj 0 pulse(0 {vstep} {tdrive + 420n} 2n 2n 930n {tsample})
+c_inj inj pm {cinj}
+* label: the pm step that the injection makes, for the measurement only
+bstep step 0 v={cinj/(cinj + cpm)}*v(inj)
+c_hold_p int_p 0 1p
+c_hold_n int_n 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 1n {tb + 24*tsample}
+if length(time) < 1000
+  echo "error: transient did not run"
+  quit 1
+end
+linearize v(int_p) v(int_n) v(valid) v(step)
+wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step)
+.endc
+.end

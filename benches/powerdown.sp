@@ -1,0 +1,44 @@
+powerdown: supply current with EN low and the clock running
+.include ../analog/laucap_control.sp
+.include ../analog/laucap.sp
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vrefp refp_src 0 2.4
+rrefp refp_src refp 50
+vrefn refn_src 0 0.6
+rrefn refn_src refn 50
+vvcm vcm_src 0 1.5
+rvcm vcm_src vcm 50
+vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
+rrst rst_src rst_n 50
+ven en 0 0
+vtest_en test_en 0 0
+vtest_sign test_sign 0 0
+vtest_run test_run 0 0
+
+* bench sensor at rest
+c1 s1 pm 1p
+c2 s2 pm 1p
+csub pm 0 2p
+cpad_s1 s1 0 0.3p
+cpad_s2 s2 0 0.3p
+cpad_pm pm 0 0.3p
+c_next_p vop 0 1p
+c_next_n von 0 1p
+
+x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run test_done valid laucap
+
+.control
+tran 2n 10u
+meas tran supply_current avg i(vdda) from=6u to=10u
+if supply_current > 0
+  echo "error: VDDA sinks current in power-down"
+  quit 1
+end
+let supply_current_ua = -supply_current * 1e6
+print supply_current_ua
+.endc
+.end

@@ -1,0 +1,255 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from benches import measure
+from benches.measure import MeasureError
+
+SAMPLE = 1.25e-6
+VDDL = 1.2
+
+
+# data files
+
+def write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def test_load_reads_named_columns(tmp_path):
+    path = tmp_path / "a.dat"
+    write(path, ["time", "v(x)"], [[0, 1.5], [1e-9, 2.5], [2e-9, 3.5]])
+    data = measure.load(path)
+    assert list(data["v(x)"]) == [1.5, 2.5, 3.5]
+
+
+def test_load_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.load(tmp_path / "none.dat")
+
+
+def test_load_refuses_garbled_numbers(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("time v(x)\n0 1\n1e-9 abc\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        measure.load(path)
+
+
+def test_load_refuses_short_rows(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("time v(x)\n0 1\n1e-9\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        measure.load(path)
+
+
+# settling
+
+def test_settle_time_of_a_first_order_step():
+    tau = 1e-6
+    t = np.linspace(0, 20e-6, 20001)
+    start = 2e-6
+    y = np.where(t < start, 0.0, 1 - np.exp(-(t - start) / tau))
+    # 5 % band: tau ln 20
+    assert measure.settle_time(t, y, start, 0.05) == pytest.approx(tau * math.log(20), rel=0.01)
+
+
+def test_settle_time_refuses_a_signal_that_never_settles():
+    t = np.linspace(0, 10e-6, 1001)
+    y = 1 + 0.5 * np.sin(2 * math.pi * t / 3e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, y, 0.0, 0.05)
+
+
+def test_bias_start_takes_the_later_of_the_two(tmp_path, monkeypatch):
+    t = np.linspace(0, 20e-6, 4001)
+    edge = np.where(t < 2e-6, 0.0, 3.3)
+    ramp = np.clip((t - 1e-6) / 1e-6, 0, 1) * 3.3
+    for slow_first in (True, False):
+        tau_edge, tau_ramp = (1e-6, 0.2e-6) if slow_first else (0.2e-6, 1e-6)
+        i_edge = np.where(t < 2e-6, 0.0, -2.5e-6 * (1 - np.exp(-(t - 2e-6) / tau_edge)))
+        i_ramp = np.where(t < 2e-6, 0.0, -2.5e-6 * (1 - np.exp(-(t - 2e-6) / tau_ramp)))
+        write(tmp_path / "bias.dat", ["time", "v(en_edge)", "v(vdda_ramp)", "i(vsense_edge)", "i(vsense_ramp)"],
+              np.column_stack([t, edge, ramp, i_edge, i_ramp]))
+        monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+        figures = measure.bench_bias(str(tmp_path))
+        assert figures["start_us"] == pytest.approx(1.0 * math.log(20), rel=0.02)
+
+
+# phase margin
+
+def test_phase_margin_of_an_integrator_with_one_pole():
+    # T = 1 / (s (1 + s)): crossing at 0.786 rad/s, margin 51.8 degrees
+    w = np.logspace(-3, 2, 2001)
+    s = 1j * w
+    loop = 1 / (s * (1 + s))
+    assert measure.phase_margin(w, loop.real, loop.imag) == pytest.approx(51.83, abs=0.1)
+
+
+def test_phase_margin_of_a_single_pole():
+    w = np.logspace(0, 8, 2001)
+    loop = 1e4 / (1 + 1j * w / 10)
+    assert measure.phase_margin(w, loop.real, loop.imag) == pytest.approx(90.006, abs=0.002)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    w = np.logspace(-3, 2, 201)
+    s = 1j * w
+    loop = -1 / (s * (1 + s))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(w, loop.real, loop.imag)
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    w = np.logspace(0, 3, 101)
+    loop = 1e3 / (1 + 1j * w / 1e6)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(w, loop.real, loop.imag)
+
+
+# channel staircase
+
+def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0.2, 32), (-0.2, 14), (0.25, 14)),
+              run_sample=11, worst_first=False):
+    """A synthetic channel run: Vo settles geometrically on each step, alternates by the chop residue."""
+    vref = 0.9
+    boundary0 = 1.40675e-6
+    en_time = boundary0 + 2e-9
+    per_sample = 640
+    dt = SAMPLE / per_sample
+    schedule = []
+    for value, count in steps:
+        schedule += [value] * count
+    total = len(schedule) + 1
+    t = np.arange(0, boundary0 + total * SAMPLE, dt)
+    held = np.zeros(total + 1)
+    y = 0.0
+    for k in range(1, total):
+        x = schedule[k - 1]
+        if k >= run_sample:
+            target = gain * vref * x + offset
+            if worst_first and x > 0.22:
+                target = vref * x
+            y = y + loop * (target - y)
+        held[k] = y + (chop if k % 2 else -chop)
+    sample = np.floor((t - boundary0) / SAMPLE).astype(int)
+    slot = ((t - boundary0) / SAMPLE - sample) * per_sample
+    index = np.clip(sample, 0, total)
+    vo = held[index]
+    # outside phi3 vo carries a kick that a read at the wrong edge would catch
+    vo = np.where(slot < 430, vo + 20e-3, vo)
+    vo = np.where(sample < 1, 0.0, vo)
+    valid = np.where((sample >= 1) & (slot >= 43 * 10), VDDL, 0.0)
+    dcc = np.array([schedule[i - 1] if 1 <= i <= len(schedule) else schedule[0] for i in index])
+    # the dC/C label moves mid-phi1, as in the deck
+    dcc_late = np.array([schedule[min(max(i - 1, 0), len(schedule) - 1)] for i in np.where(slot < 100, index - 1, index)])
+    data = {
+        "time": t,
+        "v(vop)": 1.5 + cm + vo,
+        "v(von)": 1.5 + cm - vo,
+        "v(valid)": valid,
+        "v(refp)": np.full_like(t, 2.4),
+        "v(refn)": np.full_like(t, 0.6),
+        "v(dcc)": dcc_late,
+        "v(en)": np.where(t > en_time, VDDL, 0.0),
+    }
+    return data, boundary0 + run_sample * SAMPLE, en_time
+
+
+def test_conversion_of_a_known_staircase():
+    data, run_start, en_time = staircase()
+    figures = measure.conversion(data, VDDL, en_time)
+    assert figures["gain_error_pct"] == pytest.approx(0.5, abs=0.01)
+    # worst step is +0.25: 0.005 * 0.9 * 0.25 + 0.5 mV
+    assert figures["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
+    assert figures["loop_gain"] == pytest.approx(0.6, abs=0.01)
+    assert figures["hold_cm_offset_mv"] == pytest.approx(3.0, abs=0.01)
+    # pairs of samples settle to 0.1 % of full scale after 8 updates of L = 0.6
+    first_settled = 1.40675e-6 + (11 + 8) * SAMPLE
+    assert figures["wakeup_us"] == pytest.approx((first_settled - en_time) * 1e6, abs=0.05)
+
+
+def test_conversion_takes_the_worst_step_in_either_order():
+    data, _, en_time = staircase(worst_first=True)
+    # +0.25 is now exact, so the worst is +0.2: 0.005 * 0.9 * 0.2 + 0.5 mV
+    assert measure.conversion(data, VDDL, en_time)["reading_error_mv"] == pytest.approx(1.4, abs=0.01)
+    data, _, en_time = staircase(steps=((0.25, 32), (-0.2, 14), (0.2, 14)))
+    assert measure.conversion(data, VDDL, en_time)["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
+
+
+def test_conversion_sees_a_gain_below_one_as_an_error_too():
+    data, _, en_time = staircase(gain=0.99, offset=0.0)
+    assert measure.conversion(data, VDDL, en_time)["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_conversion_estimates_an_underdamped_loop():
+    data, _, en_time = staircase(loop=1.4)
+    assert measure.conversion(data, VDDL, en_time)["loop_gain"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_conversion_refuses_a_run_without_both_signs():
+    data, _, en_time = staircase(steps=((0.2, 32), (0.25, 14)))
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDDL, en_time)
+
+
+def test_channel_bench_fails_without_its_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(MeasureError):
+        measure.bench_channel(str(tmp_path))
+
+
+def test_command_exits_non_zero_on_a_missing_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure", "channel"]) == 1
+
+
+# gm offset
+
+def offset_run(offset_per_sample, gain, step=1e-3):
+    per_sample = 640
+    dt = SAMPLE / per_sample
+    total = 24
+    t = np.arange(0, total * SAMPLE, dt)
+    sample = np.floor(t / SAMPLE).astype(int)
+    slot = (t / SAMPLE - sample) * per_sample
+    applied = np.where(sample >= 17, step, 0.0)
+    moves = np.where(np.arange(total) >= 11, offset_per_sample, 0.0) + np.where(np.arange(total) >= 17, gain * step, 0.0)
+    level = np.cumsum(moves)
+    diff = level[sample]
+    return {
+        "time": t,
+        "v(int_p)": 1.5 + diff / 2,
+        "v(int_n)": 1.5 - diff / 2,
+        "v(valid)": np.where((slot >= 430) & (sample >= 1), VDDL, 0.0),
+        "v(step)": np.where(slot >= 210, applied, 0.0),
+    }
+
+
+def test_gm_offset_of_a_known_drift(tmp_path, monkeypatch):
+    # 1.35 mV a sample at 2.7 per volt is 0.5 mV at pm
+    data = offset_run(1.35e-3, 2.7)
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.bench_gm_offset(str(tmp_path))
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=0.02)
+    assert figures["gain_per_sample"] == pytest.approx(2.7, rel=0.02)
+
+
+def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
+    data = offset_run(-2.7e-3, 2.7)
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    assert measure.bench_gm_offset(str(tmp_path))["offset_mv"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_gm_offset_refuses_a_step_that_moves_the_wrong_way(tmp_path, monkeypatch):
+    data = offset_run(1e-3, -2.7)
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    with pytest.raises(MeasureError):
+        measure.bench_gm_offset(str(tmp_path))
