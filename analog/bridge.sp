@@ -20,7 +20,7 @@ xn_s2n s2 refn st_even   vss  sg13_hv_nmos w=2u l=0.45u ng=1
 
 * proof mass
 xn_pmf pm f    pm_f      vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small, its charge lands on all of C_PM
-xp_pmf pm f    pm_f_b    vdda sg13_hv_pmos w=1u   l=0.4u  ng=1
+xp_pmf pm f    pm_f_b    vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; channel charge cancels the nmos near 1.5 V
 
 * wiring
 xc_f  f  vss cparasitic c=30f

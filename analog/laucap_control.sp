@@ -11,8 +11,8 @@ a_seq [d_clk d_rst_n d_en d_test_en d_test_sign d_test_run]
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/laucap_cosim.vvp"]
 a_out [d_az d_pm_f d_st_f d_st_even d_st_odd d_pl_f d_pl_pm d_gm_int d_gm_sign d_int_cds d_int_run d_int_rst d_samp_a d_hold_a d_samp_b d_hold_b d_f_odd d_bank_f d_bank_a_p d_bank_a_n d_bank_b_p d_bank_b_n d_test_mode d_enable d_valid d_test_done]
 + [l_az l_pm_f l_st_f l_st_even l_st_odd l_pl_f l_pl_pm l_gm_int l_gm_sign l_int_cds l_int_run l_int_rst l_samp_a l_hold_a l_samp_b l_hold_b l_f_odd l_bank_f l_bank_a_p l_bank_a_n l_bank_b_p l_bank_b_n l_test_mode l_enable l_valid l_test_done] cell_in
-* the cells' own inputs shape the edge, so the bridge adds no delay
-.model cell_in dac_bridge out_low=0 out_high={vddl} t_rise=50p t_fall=50p
+* a logic-like edge into the cells; they add their own delay
+.model cell_in dac_bridge out_low=0 out_high={vddl} t_rise=500p t_fall=500p
 
 * standard-cell buffers on vddl
 x_buf_az b_az l_az VDDL VSS sg13g2_buf_1

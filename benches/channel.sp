@@ -3,11 +3,11 @@ channel: the whole laucap channel converting the bench sensor from EN
 .include ../analog/laucap.sp
 
 .param vcm_shift=0
-.param tb=1406.75n
+.param tb=1406.25n
 .param tsample=1.25u
 * sensor steps land mid-phi1, while S1, S2 and PM are all at F
-.param tstep1={tb + 32*tsample + 195n}
-.param tstep2={tb + 46*tsample + 195n}
+.param tstep1={tb + 26*tsample + 195n}
+.param tstep2={tb + 36*tsample + 195n}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -20,7 +20,9 @@ vvcm vcm_src 0 {1.5 + vcm_shift}
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
+* in every period and triple the time points
+bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -54,13 +56,12 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1n 77u
+tran 10n 59.01u
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-linearize v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
 wrdata channel.dat v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
 .endc
 .end

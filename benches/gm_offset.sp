@@ -1,7 +1,7 @@
 gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .include ../analog/laucap_control.sp
 
-.param tb=1406.75n
+.param tb=1406.25n
 .param tsample=1.25u
 .param cpm=4.6p
 .param cinj=46f
@@ -17,7 +17,9 @@ vrefp refp_src 0 2.4
 rrefp refp_src refp 50
 vrefn refn_src 0 0.6
 rrefn refn_src refn 50
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
+* in every period and triple the time points
+bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -55,12 +57,11 @@ c_hold_n int_n 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1n {tb + 24*tsample}
+tran 10n 31.41u
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-linearize v(int_p) v(int_n) v(valid) v(step)
 wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step)
 .endc
 .end

@@ -10,7 +10,9 @@ vrefn refn_src 0 0.6
 rrefn refn_src refn 50
 vvcm vcm_src 0 1.5
 rvcm vcm_src vcm 50
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
+* in every period and triple the time points
+bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50

@@ -3,10 +3,10 @@ testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .include ../analog/laucap.sp
 
 .param c_couple=20f
-.param tb=1406.75n
+.param tb=1406.25n
 .param tsample=1.25u
 * TEST_SIGN changes at a boundary; the sequencer takes it at the next one
-.param tsign={tb + 32*tsample + 100n}
+.param tsign={tb + 25*tsample + 100n}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -19,7 +19,9 @@ vvcm vcm_src 0 1.5
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
-vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 18.53125n 39.0625n)
+* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
+* in every period and triple the time points
+bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -32,7 +34,7 @@ rtest_sign sign_src test_sign 50
 vtest_run test_run 0 0
 
 * nominal dC/C of the banks, for the measurement only
-vdcc dcc 0 pwl(0 0.2 {tsign + tsample} 0.2 {tsign + tsample + 1n} -0.2)
+vdcc dcc 0 pwl(0 0.2 {tsign + tsample + 95n} 0.2 {tsign + tsample + 96n} -0.2)
 
 * no sensor: pads, and pin coupling from each stator to PM
 c_couple_s1 s1 pm {c_couple}
@@ -53,13 +55,12 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 .control
 set wr_vecnames
 set wr_singlescale
-tran 1n 58u
+tran 10n 46.51u
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-linearize v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
 wrdata testmode.dat v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
 .endc
 .end

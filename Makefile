@@ -1,0 +1,34 @@
+BUILD   := build
+VVP     := $(BUILD)/logic/laucap_cosim.vvp
+PYTHON  ?= python3
+CONFIG  := signoff/laucap.toml
+
+.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double
+
+all: $(VVP)
+
+$(VVP): logic/laucap_cosim.sv logic/laucap_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+channel: all
+	signoff sim $(CONFIG) channel --corner typ
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# recorded runs of the design review, each at typical
+run-vcm-shift: all
+	signoff sim $(CONFIG) channel --corner typ --at vcm_shift=0.01
+
+run-testmode-uncoupled: all
+	signoff sim $(CONFIG) testmode --corner typ --at c_couple=0
+
+run-plate-double: all
+	scripts/plate_double.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by working concrete
+cases through it, and again later for one more case. Each finding below gives
+the failing case, its severity, the fix taken and the test or run that covers
+it. Figures in the last column come from the runs named there; where the
+covering test is part of later work, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The Coff_gm input plate floated alone through phi2 on about 0.16 pF and
+       joined PM in phi3, so the plate switch's charge and kT/C reached Vo
+       multiplied by about 30: 0.7 to 3 mV at the Gm input, about 0.7 % of gain
+       error and twice the noise budget.
+     - blocker
+     - The plate stays at F through phi1 and phi2 (``pl_f``, slots 1 to 41),
+       leaves F at slot 42 and joins PM at slot 43 (``pl_pm``), so its charge
+       spreads over all of C_PM.
+     - ``gm_offset`` with 4.6 pF on PM, worst of 20 seeds at typical; the
+       plate switch at twice its width (``make run-plate-double``); channel
+       ``gain_error_pct``. The plate's row in the noise estimate comes with
+       the noise bench, which is later work.
+   * - R2
+     - In test mode at the fast corner, an rhigh bias resistor and the smaller
+       C_PM without a sensor raised L to 1.95, close to a limit cycle.
+     - major
+     - The bias core runs on rppd and the Gm input pair copies its unit device
+       at the same current density, so gm follows 1/R; the 2 pF dummy keeps
+       C_PM and L equal in both modes.
+     - ``channel`` and ``testmode`` print ``loop_gain`` (L) from the ratio of
+       successive errors during wake-up, to lie within 0.4 to 1.5.
+   * - R3
+     - Feeding back only VOP let the hold stage's common-mode error reach Vo
+       one for one (2 to 4.5 mV).
+     - major
+     - F alternates between VOP and VON every sample, the references swap and
+       the Gm sign flips on odd samples, and Vo is the mean of an even and an
+       odd sample ("Low-Noise Readout Circuit for an Automotive MEMS
+       Accelerometer", Section III.A).
+     - ``channel`` prints ``hold_cm_offset_mv`` beside ``reading_error_mv``;
+       ``make run-vcm-shift`` moves VCM 10 mV off the reference midpoint and
+       must move ``reading_error_mv`` by less than 0.2 mV.
+   * - R4
+     - Stator pad and bond-wire coupling to PM added to the 1 pF of test banks
+       while the stators kept stepping in test mode: 1 % of gain for 10 fF.
+     - major
+     - In test mode S1 and S2 are parked at F in every phase, and the banks
+       have their own drive switches.
+     - ``testmode`` carries 20 fF from each stator to PM;
+       ``make run-testmode-uncoupled`` repeats it without them, and
+       ``gain_error_pct`` must agree within 0.05 %.
+   * - R5
+     - The frozen-phase noise decks had floating nodes and left out the
+       second boxcar window, the plate, the hold's common mode and the hold
+       output seen in phi2.
+     - major
+     - Per-phase decks hold floating nodes through noiseless resistors, add
+       both windows and a table of released nodes.
+     - The noise estimate and its known-answer tests are later work and stand
+       in the pending list.
+   * - R6
+     - The wake-up budget summed to exactly 40 us, and to 41 to 43 us with
+       the sample alignment and synchroniser.
+     - major
+     - The 10-sample reset counts from the enabled sample boundary in
+       parallel with the bias start-up, and L stays above 0.4.
+     - ``channel`` ``wakeup_us`` with EN rising 2 ns after a sample
+       boundary, so that it waits one whole sample.
+   * - R7
+     - A reader latching on a VALID high in phi1 saw the 80 mV kick that the
+       stators and the next stage draw from VOP.
+     - minor
+     - VALID is high during phi3 (slots 43 to 63) and the next stage samples
+       then.
+     - ``channel`` reads Vo 1 ns before VALID falls, with the 1 pF a side of
+       the next stage switched by VALID.
+   * - R8
+     - With no restoring force (sensor absent, or CLK stopped in phi2 or
+       phi3) F drifts to a rail and the stators leave the drive range; right
+       after EN the stators stepped against an unpowered F.
+     - minor
+     - During the 10-sample wake-up reset S1, S2 and PM stay at F and the
+       integrator is held at zero. The datasheet states the drift and EN low
+       as the remedy.
+     - The recorded run with the sensor removed for 2 ms comes with the
+       datasheet, later work.
+   * - R9
+     - One whole-channel transient was estimated at 3 to 12 minutes, and CI
+       with one run per point at 20 to 40 minutes.
+     - major
+     - One staircase transient per mode, and faults aimed at short benches.
+     - CPU time of one channel transient on one thread, recorded in the notes.
+   * - R10
+     - Power, MIM area and the gm convention were understated; a plain pair
+       gives half the gm into each side.
+     - minor
+     - Budgets raised to 0.8 mW and 31 pF; gm is the current into each
+       integrator input per volt at the gate.
+     - ``channel`` ``power_mw`` at typical, and ``loop_gain``.
+   * - R11
+     - Auto-zero nulls only one output quantity, so a tail-to-load mismatch
+       leaves a common-mode output current that the sign swap does not
+       reverse. At 1 % of 5 uA both Cint gain 5.4 mV a sample, and the
+       integrator's CMFB fixes only its outputs, so its virtual grounds drift
+       by 1 V in about 190 samples.
+     - major
+     - A common-mode loop in the Gm stage senses the integrator's virtual
+       grounds with gate-only devices and corrects the Gm load currents.
+     - The Gm block bench with a deliberate load mismatch, and the loop's
+       phase margin in the Gm loop-gain bench.
