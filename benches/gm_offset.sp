@@ -55,6 +55,9 @@ c_hold_p int_p 0 1p
 c_hold_n int_n 0 1p
 
 .control
+* ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
+* the time points at every switch edge; the clocked logic needs no tighter
+set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 tran 10n 31.41u
