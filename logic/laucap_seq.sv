@@ -141,7 +141,10 @@ module laucap_seq (
       e_phi2    <= active_n && phase2;
       e_phi3    <= active_n && phase3;
       r_gm_sign <= odd_n ? !phase3 : phase3;
-      e_int_cds <= active_n && phase1;
+      // the integrator keeps Cint on its output half a period past the sample
+      // instant, so the charge still on the summing nodes reaches Cint, and
+      // clamps for offset storage from slot 2
+      e_int_cds <= active_n && slot_n >= 6'd2 && phase1;
       e_int_run <= active_n && !phase1;
       r_int_rst <= active_n && waking_n;
 
@@ -193,8 +196,8 @@ module laucap_seq (
   assign pl_pm    = e_pl_pm & l_pl_pm;
   assign gm_int   = (e_phi2 & l_phi2) | (e_phi3 & l_phi3);
   assign gm_sign  = r_gm_sign;
-  assign int_cds  = e_int_cds & l_int_cds;
-  assign int_run  = e_int_run & l_int_run;
+  assign int_cds  = e_int_cds;
+  assign int_run  = l_int_run;
   assign int_rst  = r_int_rst;
   assign samp_a   = e_samp_a & l_samp_a;
   assign hold_a   = e_hold_a & l_hold_a;
