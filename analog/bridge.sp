@@ -1,26 +1,26 @@
 .subckt bridge vdda vss refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b
 
 * fed-back output select
-xn_fp  f vop f_odd_b vss  sg13_hv_nmos w=4u l=0.45u ng=2  ; carries the stator and pad charge every phi1
-xp_fp  f vop f_odd   vdda sg13_hv_pmos w=8u l=0.4u  ng=2
-xn_fn  f von f_odd   vss  sg13_hv_nmos w=4u l=0.45u ng=2
-xp_fn  f von f_odd_b vdda sg13_hv_pmos w=8u l=0.4u  ng=2
+xn_fp f f_odd_b vop vss sg13_hv_nmos w=4u l=0.45u ng=2  ; carries the stator and pad charge every phi1
+xp_fp f f_odd vop vdda sg13_hv_pmos w=8u l=0.4u ng=2
+xn_fn f f_odd von vss sg13_hv_nmos w=4u l=0.45u ng=2
+xp_fn f f_odd_b von vdda sg13_hv_pmos w=8u l=0.4u ng=2
 
 * stator 1
-xn_s1f s1 f    st_f      vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_s1f s1 f    st_f_b    vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xp_s1p s1 refp st_even_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1  ; 2.4 V needs only the pmos
-xn_s1n s1 refn st_odd    vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; 0.6 V needs only the nmos
+xn_s1f s1 st_f f vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_s1f s1 st_f_b f vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xp_s1p s1 st_even_b refp vdda sg13_hv_pmos w=4u l=0.4u ng=1  ; 2.4 V needs only the pmos
+xn_s1n s1 st_odd refn vss sg13_hv_nmos w=2u l=0.45u ng=1  ; 0.6 V needs only the nmos
 
 * stator 2
-xn_s2f s2 f    st_f      vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_s2f s2 f    st_f_b    vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xp_s2p s2 refp st_odd_b  vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_s2n s2 refn st_even   vss  sg13_hv_nmos w=2u l=0.45u ng=1
+xn_s2f s2 st_f f vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_s2f s2 st_f_b f vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xp_s2p s2 st_odd_b refp vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_s2n s2 st_even refn vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * proof mass
-xn_pmf pm f    pm_f      vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small, its charge lands on all of C_PM
-xp_pmf pm f    pm_f_b    vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; channel charge cancels the nmos near 1.5 V
+xn_pmf pm pm_f f vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small, its charge lands on all of C_PM
+xp_pmf pm pm_f_b f vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; channel charge cancels the nmos near 1.5 V
 
 * wiring
 xc_f  f  vss cparasitic c=30f

@@ -23,32 +23,32 @@ xd1 top_d vss cap_cmim w=36.5u l=36.5u
 xc_td top_d vss cparasitic c=6f
 
 * bank a drive
-xn_af drive_a f    bank_f     vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_af drive_a f    bank_f_b   vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xp_ap drive_a refp bank_a_p_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_an drive_a refn bank_a_n   vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xn_ac drive_a vcm  test_b     vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xp_ac drive_a vcm  test       vdda sg13_hv_pmos w=2u l=0.4u  ng=1
+xn_af drive_a bank_f f vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_af drive_a bank_f_b f vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xp_ap drive_a bank_a_p_b refp vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_an drive_a bank_a_n refn vss sg13_hv_nmos w=2u l=0.45u ng=1
+xn_ac drive_a test_b vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp_ac drive_a test vcm vdda sg13_hv_pmos w=2u l=0.4u ng=1
 
 * bank b drive
-xn_bf drive_b f    bank_f     vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_bf drive_b f    bank_f_b   vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xp_bp drive_b refp bank_b_p_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_bn drive_b refn bank_b_n   vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xn_bc drive_b vcm  test_b     vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xp_bc drive_b vcm  test       vdda sg13_hv_pmos w=2u l=0.4u  ng=1
+xn_bf drive_b bank_f f vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_bf drive_b bank_f_b f vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xp_bp drive_b bank_b_p_b refp vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_bn drive_b bank_b_n refn vss sg13_hv_nmos w=2u l=0.45u ng=1
+xn_bc drive_b test_b vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp_bc drive_b test vcm vdda sg13_hv_pmos w=2u l=0.4u ng=1
 
 * mode switches, static in operation
-xn_am top_a pm  test   vss  sg13_hv_nmos w=2u l=0.45u ng=1  ; series with 1.2 pF, far faster than a phase
-xp_am top_a pm  test_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_av top_a vcm test_b vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xp_av  top_a vcm test  vdda sg13_hv_pmos w=2u l=0.4u  ng=1
-xn_bm top_b pm  test   vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_bm top_b pm  test_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_bv top_b vcm test_b vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xp_bv  top_b vcm test  vdda sg13_hv_pmos w=2u l=0.4u  ng=1
-xn_dm top_d pm  test   vss  sg13_hv_nmos w=2u l=0.45u ng=1
-xp_dm top_d pm  test_b vdda sg13_hv_pmos w=4u l=0.4u  ng=1
-xn_dv top_d vcm test_b vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xp_dv top_d vcm test   vdda sg13_hv_pmos w=2u l=0.4u  ng=1
+xn_am top_a test pm vss sg13_hv_nmos w=2u l=0.45u ng=1  ; series with 1.2 pF, far faster than a phase
+xp_am top_a test_b pm vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_av top_a test_b vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp_av top_a test vcm vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xn_bm top_b test pm vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_bm top_b test_b pm vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_bv top_b test_b vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp_bv top_b test vcm vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xn_dm top_d test pm vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp_dm top_d test_b pm vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xn_dv top_d test_b vcm vss sg13_hv_nmos w=1u l=0.45u ng=1
+xp_dv top_d test vcm vdda sg13_hv_pmos w=2u l=0.4u ng=1
 .ends

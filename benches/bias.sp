@@ -23,6 +23,7 @@ xn_hold_ramp hold_ramp hold_ramp 0 0 sg13_hv_nmos w=8u l=2u ng=2
 .control
 set wr_vecnames
 set wr_singlescale
+save v(en_edge) v(vdda_ramp) i(vsense_edge) i(vsense_ramp)
 tran 2n 20u
 if length(time) < 100
   echo "error: transient did not run"

@@ -60,6 +60,7 @@ c_hold_n int_n 0 1p
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
+save v(int_p) v(int_n) v(valid) v(step)
 tran 10n 31.41u
 if length(time) < 1000
   echo "error: transient did not run"

@@ -269,8 +269,20 @@ def bench_gm_offset(folder):
     return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain}
 
 
+def bench_loops(folder):
+    data = load(os.path.join(folder, "loops.dat"))
+    f = column(data, "frequency")
+    figures = {}
+    for loop, name in (("int", "integrator_pm_deg"), ("int_cm", "integrator_cm_pm_deg"), ("hold", "hold_pm_deg"),
+                       ("hold_cm", "hold_cm_pm_deg"), ("gm", "gm_pm_deg"), ("gm_cm", "gm_cm_pm_deg")):
+        figures[name] = phase_margin(f, column(data, f"re_{loop}"), column(data, f"im_{loop}"))
+    gain = np.hypot(column(data, "re_open"), column(data, "im_open"))
+    figures["integrator_dc_gain_db"] = 20 * math.log10(gain[0])
+    return figures
+
+
 BENCHES = {"channel": bench_channel, "testmode": bench_testmode, "bias": bench_bias,
-           "gm_offset": bench_gm_offset}
+           "gm_offset": bench_gm_offset, "loops": bench_loops}
 
 
 def main(argv):

@@ -34,6 +34,7 @@ c_next_n von 0 1p
 x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run test_done valid laucap
 
 .control
+save i(vdda)
 tran 2n 10u
 meas tran supply_current avg i(vdda) from=6u to=10u
 if supply_current > 0

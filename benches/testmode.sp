@@ -58,6 +58,7 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
+save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
 tran 10n 46.51u
 rusage totaltime
 if length(time) < 1000
