@@ -33,12 +33,26 @@ vtest_en test_en 0 0
 vtest_sign test_sign 0 0
 vtest_run test_run 0 0
 
-* bench sensor: C1 = 1 pF (1 + x), C2 = 1 pF (1 - x)
-vdcc dcc 0 pwl(0 0.2 {tstep1} 0.2 {tstep1 + 20n} -0.2 {tstep2} -0.2 {tstep2 + 20n} 0.25)
-c1 s1 pm 1p
-c2 s2 pm 1p
-b1 s1 pm i=ddt(1p*v(dcc)*v(s1,pm))
-b2 s2 pm i=ddt(-1p*v(dcc)*v(s2,pm))
+* bench sensor: C1 = 1 pF (1 + x), C2 = 1 pF (1 - x). Each value of x has its
+* own pair of capacitors, switched in mid-phi1 while S1, S2 and PM all sit at F,
+* because a behavioural ddt() capacitor in ngspice lost most of its charge
+vdcc dcc 0 pwl(0 0.2 {tstep1} 0.2 {tstep1 + 1n} -0.2 {tstep2} -0.2 {tstep2 + 1n} 0.25)
+vsel_plus sel_plus 0 pwl(0 1 {tstep1} 1 {tstep1 + 1n} 0)
+vsel_minus sel_minus 0 pwl(0 0 {tstep1} 0 {tstep1 + 1n} 1 {tstep2} 1 {tstep2 + 1n} 0)
+vsel_full sel_full 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} 1)
+c1_plus s1 n1_plus 1.2p
+c2_plus s2 n2_plus 0.8p
+s1_plus n1_plus pm sel_plus 0 sensor_switch
+s2_plus n2_plus pm sel_plus 0 sensor_switch
+c1_minus s1 n1_minus 0.8p
+c2_minus s2 n2_minus 1.2p
+s1_minus n1_minus pm sel_minus 0 sensor_switch
+s2_minus n2_minus pm sel_minus 0 sensor_switch
+c1_full s1 n1_full 1.25p
+c2_full s2 n2_full 0.75p
+s1_full n1_full pm sel_full 0 sensor_switch
+s2_full n2_full pm sel_full 0 sensor_switch
+.model sensor_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 csub pm 0 2p
 cpad_s1 s1 0 0.3p
 cpad_s2 s2 0 0.3p
