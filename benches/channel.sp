@@ -9,20 +9,22 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param tstep1={tb + 26*tsample + 195n}
 .param tstep2={tb + 36*tsample + 195n}
 
-* supplies and references
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-vrefp refp_src 0 2.4
+* supplies and references rise together in 50 ns and the run starts from zero
+* (uic): the power-down state has an operating point that ngspice cannot find
+* at the fast corner
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddl vddl 0 pwl(0 0 50n {vddl})
+vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
-vrefn refn_src 0 0.6
+vrefn refn_src 0 pwl(0 0 50n 0.6)
 rrefn refn_src refn 50
-vvcm vcm_src 0 {1.5 + vcm_shift}
+vvcm vcm_src 0 pwl(0 0 50n {1.5 + vcm_shift})
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
 * a smooth clock with 1 ns edges: a pulse source would put four breakpoints
 * in every period and triple the time points
-bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
+bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -74,7 +76,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 59.01u
+tran 10n 59.01u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

@@ -6,20 +6,26 @@ gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .param cpm=4.6p
 .param cinj=46f
 .param vstep=0.1
+* a common-mode current into both summing nodes, zero in sign-off; a recorded
+* run sets it to show the gm stage's common-mode loop holding them near vcm
+.param cm_current=0
 * six quiet samples after the reset, then six with a known pm step in phi2 and phi3
 .param tdrive={tb + 17*tsample}
 
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-vvcm vcm_src 0 1.5
+* supplies and references rise together in 50 ns and the run starts from zero
+* (uic): the power-down state has an operating point that ngspice cannot find
+* at the fast corner
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddl vddl 0 pwl(0 0 50n {vddl})
+vvcm vcm_src 0 pwl(0 0 50n 1.5)
 rvcm vcm_src vcm 50
-vrefp refp_src 0 2.4
+vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
-vrefn refn_src 0 0.6
+vrefn refn_src 0 pwl(0 0 50n 0.6)
 rrefn refn_src refn 50
 * a smooth clock with 1 ns edges: a pulse source would put four breakpoints
 * in every period and triple the time points
-bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
+bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -30,7 +36,7 @@ vtest_sign test_sign 0 0
 vtest_run test_run 0 0
 
 * the hold stage's place: F at the reference midpoint through a driver's impedance
-vhold hold_src 0 1.5
+vhold hold_src 0 pwl(0 0 50n 1.5)
 rhold_p hold_src vop 200
 rhold_n hold_src von 200
 
@@ -51,6 +57,8 @@ vinj inj 0 pulse(0 {vstep} {tdrive + 420n} 2n 2n 930n {tsample})
 c_inj inj pm {cinj}
 * label: the pm step that the injection makes, for the measurement only
 bstep step 0 v={cinj/(cinj + cpm)}*v(inj)
+i_cm_p vdda sum_p {cm_current}
+i_cm_n vdda sum_n {cm_current}
 c_hold_p int_p 0 1p
 c_hold_n int_n 0 1p
 
@@ -60,12 +68,12 @@ c_hold_n int_n 0 1p
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(int_p) v(int_n) v(valid) v(step)
-tran 10n 31.41u
+save v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm)
+tran 10n 31.41u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step)
+wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm)
 .endc
 .end

@@ -266,7 +266,11 @@ def bench_gm_offset(folder):
     gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:]]))
     if gain <= 0:
         raise MeasureError("the integrator moves against the applied step")
-    return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain}
+    # summing-node common mode at the end of phi3, in the last quiet sample and the last sample
+    cm = (np.interp(at, t, column(data, "v(sum_p)")) + np.interp(at, t, column(data, "v(sum_n)"))) / 2
+    cm = cm - np.interp(at, t, column(data, "v(vcm)"))
+    return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain,
+            "summing_cm_mv": float(cm[-1]) * 1e3, "summing_cm_drift_mv": float(cm[-1] - cm[driven_at[0] - 3]) * 1e3}
 
 
 def bench_loops(folder):

@@ -2,17 +2,20 @@ powerdown: supply current with EN low and the clock running
 .include ../analog/laucap_control.sp
 .include ../analog/laucap.sp
 
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-vrefp refp_src 0 2.4
+* supplies and references rise together in 50 ns and the run starts from zero
+* (uic): the power-down state has an operating point that ngspice cannot find
+* at the fast corner
+vdda vdda 0 pwl(0 0 50n {vdd})
+vddl vddl 0 pwl(0 0 50n {vddl})
+vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
-vrefn refn_src 0 0.6
+vrefn refn_src 0 pwl(0 0 50n 0.6)
 rrefn refn_src refn 50
-vvcm vcm_src 0 1.5
+vvcm vcm_src 0 pwl(0 0 50n 1.5)
 rvcm vcm_src vcm 50
 * a smooth clock with 1 ns edges: a pulse source would put four breakpoints
 * in every period and triple the time points
-bclk clk_src 0 v={vddl}/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
+bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -35,7 +38,7 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 
 .control
 save i(vdda)
-tran 2n 10u
+tran 2n 10u uic
 meas tran supply_current avg i(vdda) from=6u to=10u
 if supply_current > 0
   echo "error: VDDA sinks current in power-down"

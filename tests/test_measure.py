@@ -227,6 +227,9 @@ def offset_run(offset_per_sample, gain, step=1e-3):
         "v(int_n)": 1.5 - diff / 2,
         "v(valid)": np.where((slot >= 430) & (sample >= 1), VDDL, 0.0),
         "v(step)": np.where(slot >= 210, applied, 0.0),
+        "v(sum_p)": 1.5 + 2e-3 + diff * 1e-3,
+        "v(sum_n)": 1.5 + 2e-3 - diff * 1e-3,
+        "v(vcm)": np.full_like(t, 1.5),
     }
 
 
@@ -238,6 +241,20 @@ def test_gm_offset_of_a_known_drift(tmp_path, monkeypatch):
     figures = measure.bench_gm_offset(str(tmp_path))
     assert figures["offset_mv"] == pytest.approx(0.5, rel=0.02)
     assert figures["gain_per_sample"] == pytest.approx(2.7, rel=0.02)
+    assert figures["summing_cm_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["summing_cm_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_gm_offset_sees_a_drifting_summing_node(tmp_path, monkeypatch):
+    data = offset_run(1.35e-3, 2.7)
+    drift = np.cumsum(np.diff(data["time"], prepend=0)) * 1e3
+    data["v(sum_p)"] = data["v(sum_p)"] + drift
+    data["v(sum_n)"] = data["v(sum_n)"] + drift
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    figures = measure.bench_gm_offset(str(tmp_path))
+    # 1 mV per us from the end of sample 13 to the end of sample 22, the last whole one
+    assert figures["summing_cm_drift_mv"] == pytest.approx(9 * 1.25, rel=0.02)
 
 
 def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
