@@ -276,10 +276,15 @@ def bench_gm_offset(folder):
 def bench_loops(folder):
     data = load(os.path.join(folder, "loops.dat"))
     f = column(data, "frequency")
+    if f[0] > 100:
+        raise MeasureError("the sweep must start below 100 Hz for the dc gain")
+    # margins from 1 kHz up: below it the bench's dc paths and, at 125 C, the
+    # leakage of floating nodes add a lead that no loop of the channel has
+    band = f >= 1e3
     figures = {}
     for loop, name in (("int", "integrator_pm_deg"), ("int_cm", "integrator_cm_pm_deg"), ("hold", "hold_pm_deg"),
                        ("hold_cm", "hold_cm_pm_deg"), ("gm", "gm_pm_deg"), ("gm_cm", "gm_cm_pm_deg")):
-        figures[name] = phase_margin(f, column(data, f"re_{loop}"), column(data, f"im_{loop}"))
+        figures[name] = phase_margin(f[band], column(data, f"re_{loop}")[band], column(data, f"im_{loop}")[band])
     gain = np.hypot(column(data, "re_open"), column(data, "im_open"))
     figures["integrator_dc_gain_db"] = 20 * math.log10(gain[0])
     return figures

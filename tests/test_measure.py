@@ -270,3 +270,44 @@ def test_gm_offset_refuses_a_step_that_moves_the_wrong_way(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     with pytest.raises(MeasureError):
         measure.bench_gm_offset(str(tmp_path))
+
+
+# loops
+
+def loops_file(tmp_path, first_hz, swap=None):
+    f = np.logspace(math.log10(first_hz), 9, 161)
+    s = 1j * f / 1e6
+    names = ["int", "int_cm", "hold", "hold_cm", "gm", "gm_cm", "open"]
+    # integrating loops crossing near 1 MHz, a second pole at 1 MHz (51.8 degrees) or 10 MHz (84.3)
+    loops = {"int": 1 / (s * (1 + s)), "int_cm": 1 / (s * (1 + s / 10)), "hold": 1 / (s * (1 + s)),
+             "hold_cm": 1 / (s * (1 + s)), "gm": 1 / (s * (1 + s)), "gm_cm": 1 / (s * (1 + s)),
+             "open": -3e4 / (1 + 1j * f / 300)}
+    if swap:
+        loops[swap[0]], loops[swap[1]] = loops[swap[1]], loops[swap[0]]
+    columns = [f]
+    header = ["frequency"]
+    for name in names:
+        columns += [loops[name].real, loops[name].imag]
+        header += [f"re_{name}", f"im_{name}"]
+    write(tmp_path / "loops.dat", header, np.column_stack(columns))
+
+
+def test_loops_reads_each_margin_and_the_dc_gain(tmp_path):
+    loops_file(tmp_path, 10)
+    figures = measure.bench_loops(str(tmp_path))
+    assert figures["integrator_pm_deg"] == pytest.approx(51.83, abs=0.2)
+    assert figures["integrator_cm_pm_deg"] == pytest.approx(84.32, abs=0.1)
+    assert figures["integrator_dc_gain_db"] == pytest.approx(89.5, abs=0.05)
+
+
+def test_loops_keeps_each_margin_with_its_loop(tmp_path):
+    loops_file(tmp_path, 10, swap=("int", "int_cm"))
+    figures = measure.bench_loops(str(tmp_path))
+    assert figures["integrator_pm_deg"] == pytest.approx(84.32, abs=0.1)
+    assert figures["integrator_cm_pm_deg"] == pytest.approx(51.83, abs=0.2)
+
+
+def test_loops_refuses_a_sweep_without_its_low_end(tmp_path):
+    loops_file(tmp_path, 1e3)
+    with pytest.raises(MeasureError):
+        measure.bench_loops(str(tmp_path))

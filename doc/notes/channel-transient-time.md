@@ -18,3 +18,10 @@ Fixes: the bench clock is a smooth source with the same 1 ns edges through
 truncation error, `set xtrtol=7` gives the XSPICE parts the analog default
 again (419 points a sample), and the staircase holds each step for 10 samples
 instead of 14 (59 us in all).
+
+With the blocks as first cut, one whole channel transient at typical took
+14.5 minutes on one thread (`signoff sim signoff/laucap.toml channel --corner
+typ`, with trtol at 7), against the 6 minutes of the plan's simulation budget.
+The remaining cost is the device count: about 600 PSP transistors, half of them
+in the 24 level shifters and 26 standard-cell buffers, at about 420 time points
+a sample.
