@@ -68,12 +68,12 @@ c_hold_n int_n 0 1p
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm)
+save v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
 tran 10n 31.41u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm)
+wrdata gm_offset.dat v(int_p) v(int_n) v(valid) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
 .endc
 .end

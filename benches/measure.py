@@ -247,6 +247,7 @@ def bench_bias(folder):
 def bench_gm_offset(folder):
     data = load(os.path.join(folder, "gm_offset.dat"))
     vddl = parameter("vddl")
+    vdd = parameter("vdd")
     t = column(data, "time")
     ends = crossings(t, column(data, "v(valid)"), vddl / 2, falling=True)
     if len(ends) < 8:
@@ -254,8 +255,9 @@ def bench_gm_offset(folder):
     at = ends - 1e-9
     diff = np.interp(at, t, column(data, "v(int_p)")) - np.interp(at, t, column(data, "v(int_n)"))
     step = np.interp(at, t, column(data, "v(step)"))
-    # per-sample integrator change with no input, and with a known pm step
-    moves = np.diff(diff)
+    # odd samples integrate with the gm sign flipped, signal and offset alike
+    sign = np.where(np.interp(at, t, column(data, "v(f_odd)")) > vdd / 2, -1.0, 1.0)
+    moves = np.diff(diff) * sign[1:]
     applied = step[1:]
     driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]
     if len(driven_at) < 3 or driven_at[0] < 3:
@@ -266,7 +268,7 @@ def bench_gm_offset(folder):
     gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:]]))
     if gain <= 0:
         raise MeasureError("the integrator moves against the applied step")
-    # summing-node common mode at the end of phi3, in the last quiet sample and the last sample
+    # summing-node common mode at the end of phi3, from the last quiet samples to the last sample
     cm = (np.interp(at, t, column(data, "v(sum_p)")) + np.interp(at, t, column(data, "v(sum_n)"))) / 2
     cm = cm - np.interp(at, t, column(data, "v(vcm)"))
     return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain,

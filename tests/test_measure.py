@@ -218,8 +218,10 @@ def offset_run(offset_per_sample, gain, step=1e-3):
     sample = np.floor(t / SAMPLE).astype(int)
     slot = (t / SAMPLE - sample) * per_sample
     applied = np.where(sample >= 17, step, 0.0)
+    # odd samples (from the first one on) integrate with the opposite sign
+    sign = np.where(np.arange(total) % 2 == 0, -1.0, 1.0)
     moves = np.where(np.arange(total) >= 11, offset_per_sample, 0.0) + np.where(np.arange(total) >= 17, gain * step, 0.0)
-    level = np.cumsum(moves)
+    level = np.cumsum(moves * sign)
     diff = level[sample]
     return {
         "time": t,
@@ -230,6 +232,7 @@ def offset_run(offset_per_sample, gain, step=1e-3):
         "v(sum_p)": 1.5 + 2e-3 + diff * 1e-3,
         "v(sum_n)": 1.5 + 2e-3 - diff * 1e-3,
         "v(vcm)": np.full_like(t, 1.5),
+        "v(f_odd)": np.where((sample % 2 == 0) & (slot >= 10), 3.3, np.where((sample % 2 == 1) & (slot < 10), 3.3, 0.0)),
     }
 
 
@@ -238,6 +241,7 @@ def test_gm_offset_of_a_known_drift(tmp_path, monkeypatch):
     data = offset_run(1.35e-3, 2.7)
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     figures = measure.bench_gm_offset(str(tmp_path))
     assert figures["offset_mv"] == pytest.approx(0.5, rel=0.02)
     assert figures["gain_per_sample"] == pytest.approx(2.7, rel=0.02)
@@ -252,6 +256,7 @@ def test_gm_offset_sees_a_drifting_summing_node(tmp_path, monkeypatch):
     data["v(sum_n)"] = data["v(sum_n)"] + drift
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     figures = measure.bench_gm_offset(str(tmp_path))
     # 1 mV per us from the end of sample 13 to the end of sample 22, the last whole one
     assert figures["summing_cm_drift_mv"] == pytest.approx(9 * 1.25, rel=0.02)
@@ -261,13 +266,26 @@ def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
     data = offset_run(-2.7e-3, 2.7)
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     assert measure.bench_gm_offset(str(tmp_path))["offset_mv"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_gm_offset_undoes_the_sign_of_odd_samples(tmp_path, monkeypatch):
+    # read without the parity, the alternating moves would average to nothing
+    data = offset_run(1.35e-3, 2.7)
+    data["v(f_odd)"] = np.zeros_like(data["time"])
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(MeasureError):
+        measure.bench_gm_offset(str(tmp_path))
 
 
 def test_gm_offset_refuses_a_step_that_moves_the_wrong_way(tmp_path, monkeypatch):
     data = offset_run(1e-3, -2.7)
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     with pytest.raises(MeasureError):
         measure.bench_gm_offset(str(tmp_path))
 
