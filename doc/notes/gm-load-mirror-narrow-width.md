@@ -8,4 +8,5 @@ The narrow-width effect of the reference made the mirror ratio 6.85 instead of
 8, so the loads ran short and the common-mode loop used its range to make it up.
 
 Fix: each load is eight 0.5 um fingers, the same finger as the reference. The
-summing nodes now sit 1.2 mV from VCM (Gm block bench at typical).
+summing nodes now sit 1.2 mV from VCM (the block's own development run at typical, with an ideal integrator in
+its bench; that bench is not kept).
