@@ -19,7 +19,7 @@ xin d1 g tail vss sg13_hv_nmos w=8u l=2u ng=2  ; 1.6 um per uA at 5 uA, L as the
 xref d2 vcm tail vss sg13_hv_nmos w=8u l=2u ng=2  ; matches xin
 
 * loads
-xload1 d1 pcm_load vdda vdda sg13_hv_pmos w=4u l=2u ng=8  ; eight fingers of the reference, 5 uA; short L keeps pcm fast
+xload1 d1 pcm_load vdda vdda sg13_hv_pmos w=4u l=2u ng=8  ; eight fingers of the reference, 5 uA
 xload2 d2 pcm_load vdda vdda sg13_hv_pmos w=4u l=2u ng=8  ; matches xload1
 xload_ref pcm pcm vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1  ; one load finger, 0.625 uA at balance
 xload_off pcm en vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1  ; turns the loads off in power-down
