@@ -3,7 +3,7 @@ VVP     := $(BUILD)/logic/laucap_cosim.vvp
 PYTHON  ?= python3
 CONFIG  := signoff/laucap.toml
 
-.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double
+.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current
 
 all: $(VVP)
 
@@ -29,6 +29,10 @@ run-testmode-uncoupled: all
 
 run-plate-double: all
 	scripts/plate_double.sh
+
+# 100 nA of common-mode current into both summing nodes, 2 % of a 5 uA load
+run-gm-cm-current: all
+	signoff sim $(CONFIG) gm_offset --corner typ --samples 0 --at cm_current=100n
 
 clean:
 	rm -rf $(BUILD)
