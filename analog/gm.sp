@@ -36,13 +36,13 @@ xcoff_bottom plate vss cparasitic c=6f  ; 0.6 % bottom plate
 
 * plate switches
 xpf_n plate pf f vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; minimum charge into the plate
-xpf_p plate pf_b f vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; channel charge matched to xpf_n near vcm
+xpf_p plate pf_b f vdda sg13_hv_pmos w=0.6u l=0.45u ng=1  ; cancels the charge of xpf_n with the level shifters' edges
 xpp_n plate pp pm vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; as xpf_n
-xpp_p plate pp_b pm vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; as xpf_p
+xpp_p plate pp_b pm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1  ; as xpf_p
 
 * auto-zero
 xaz_n d1 az g_return vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small; its charge cancels between phases
-xaz_p d1 az_b g_return vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; as xpf_p
+xaz_p d1 az_b g_return vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; its charge is the same in phi2 and phi3
 
 * output gate
 xgi1_n d1 gi steer1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; 5 uA at a few mV drop
