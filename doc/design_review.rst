@@ -26,9 +26,11 @@ covering test is part of later work, the table says so.
        leaves F at slot 42 and joins PM at slot 43 (``pl_pm``), so its charge
        spreads over all of C_PM.
      - ``gm_offset`` with 4.6 pF on PM, worst of 20 seeds at typical; the
-       plate switch at twice its width (``make run-plate-double``); channel
-       ``gain_error_pct``. The plate's row in the noise estimate comes with
-       the noise bench, which is later work.
+       plate switch at twice its width (``make run-plate-double``, which
+       first failed with a 0.183 mV shift and led to the 0.6 um PMOS of the
+       plate switches); channel ``gain_error_pct`` at every corner. The
+       plate's row in the noise estimate comes with the noise bench, which
+       is later work.
    * - R2
      - In test mode at the fast corner, an rhigh bias resistor and the smaller
        C_PM without a sensor raised L to 1.95, close to a limit cycle.
@@ -37,7 +39,9 @@ covering test is part of later work, the table says so.
        at the same current density, so gm follows 1/R; the 2 pF dummy keeps
        C_PM and L equal in both modes.
      - ``channel`` and ``testmode`` print ``loop_gain`` (L) from the ratio of
-       successive errors during wake-up, to lie within 0.4 to 1.5.
+       successive errors during wake-up, to lie within 0.4 to 1.5: 0.571 and
+       0.558 at typical, 0.457 to 0.680 over the corners (runs in the
+       recorded runs).
    * - R3
      - Feeding back only VOP let the hold stage's common-mode error reach Vo
        one for one (2 to 4.5 mV).
@@ -48,7 +52,8 @@ covering test is part of later work, the table says so.
        Accelerometer", Section III.A).
      - ``channel`` prints ``hold_cm_offset_mv`` beside ``reading_error_mv``;
        ``make run-vcm-shift`` moves VCM 10 mV off the reference midpoint and
-       must move ``reading_error_mv`` by less than 0.2 mV.
+       must move ``reading_error_mv`` by less than 0.2 mV: it moved by
+       0.039 mV while the common-mode offset moved by 9.9 mV.
    * - R4
      - Stator pad and bond-wire coupling to PM added to the 1 pF of test banks
        while the stators kept stepping in test mode: 1 % of gain for 10 fF.
@@ -57,7 +62,7 @@ covering test is part of later work, the table says so.
        have their own drive switches.
      - ``testmode`` carries 20 fF from each stator to PM;
        ``make run-testmode-uncoupled`` repeats it without them, and
-       ``gain_error_pct`` must agree within 0.05 %.
+       ``gain_error_pct`` must agree within 0.05 %: 0.112 % against 0.099 %.
    * - R5
      - The frozen-phase noise decks had floating nodes and left out the
        second boxcar window, the plate, the hold's common mode and the hold
@@ -74,7 +79,8 @@ covering test is part of later work, the table says so.
      - The 10-sample reset counts from the enabled sample boundary in
        parallel with the bias start-up, and L stays above 0.4.
      - ``channel`` ``wakeup_us`` with EN rising 2 ns after a sample
-       boundary, so that it waits one whole sample.
+       boundary, so that it waits one whole sample: 26.3 us at typical and
+       30.0 us at the slow corner.
    * - R7
      - A reader latching on a VALID high in phi1 saw the 80 mV kick that the
        stators and the next stage draw from VOP.
@@ -98,14 +104,16 @@ covering test is part of later work, the table says so.
        with one run per point at 20 to 40 minutes.
      - major
      - One staircase transient per mode, and faults aimed at short benches.
-     - CPU time of one channel transient on one thread, recorded in the notes.
+     - One channel transient took 14 min 44 s of CPU time on one thread at
+       typical, over the 6 minutes of the budget; the causes found and the
+       time still spent are in the notes. CI runs the corners in parallel.
    * - R10
      - Power, MIM area and the gm convention were understated; a plain pair
        gives half the gm into each side.
      - minor
      - Budgets raised to 0.8 mW and 31 pF; gm is the current into each
        integrator input per volt at the gate.
-     - ``channel`` ``power_mw`` at typical, and ``loop_gain``.
+     - ``channel`` ``power_mw`` at typical (0.589 mW), and ``loop_gain``.
    * - R11
      - Auto-zero nulls only one output quantity, so a tail-to-load mismatch
        leaves a common-mode output current that the sign swap does not
@@ -115,5 +123,10 @@ covering test is part of later work, the table says so.
      - major
      - A common-mode loop in the Gm stage senses the integrator's virtual
        grounds with gate-only devices and corrects the Gm load currents.
-     - The Gm block bench with a deliberate load mismatch, and the loop's
-       phase margin in the Gm loop-gain bench.
+     - ``loops`` prints ``gm_cm_pm_deg`` (113.8 deg at typical);
+       ``gm_offset`` prints the summing nodes' common mode and its drift over
+       the last ten samples for every seed (within 9.4 mV of VCM and
+       0.11 mV of drift over 20 seeds); ``make run-gm-cm-current`` adds
+       100 nA to both summing nodes and leaves them 3.7 mV from VCM with
+       0.07 mV of drift. The signoff configuration has no row for these
+       figures, since a goal there can bound only a row's figure.

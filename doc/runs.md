@@ -1,0 +1,61 @@
+# Recorded runs
+
+Each run below was made with `signoff sim` (one bench, one corner, schematic
+netlists) or with the make target named. Figures are copied from what the run
+printed. Runs marked "PMOS 1.2 um" were made before the plate switches of the
+Gm stage were narrowed to their final 0.6 um PMOS; the plate change moves the
+Gm stage's offset and nothing that the chop does not already cancel, and the
+sign-off run in CI repeats every row on the final tree.
+
+## Channel, normal mode
+
+| Run | Command | gain_error_pct | reading_error_mv | wakeup_us | power_mw | L | hold CM offset, mV | Vo at +0.2 / -0.2 / +0.25, mV |
+|---|---|---|---|---|---|---|---|---|
+| channel-typ (PMOS 1.2 um) | `make channel` | 0.070 | 0.355 | 26.25 | 0.589 | 0.571 | 6.49 | 180.07 / -179.67 / 224.65 |
+| channel-slow (PMOS 1.2 um) | `signoff sim signoff/laucap.toml channel --corner slow` | 0.600 | 2.648 | 30.00 | 0.401 | 0.457 | 3.84 | 180.03 / -177.81 / 222.35 |
+| channel-fast (PMOS 1.2 um) | `signoff sim signoff/laucap.toml channel --corner fast` | 0.006 | 0.048 | 23.75 | 0.930 | 0.680 | 10.41 | 180.03 / -179.99 / 225.05 |
+| vcm-shift (PMOS 1.2 um) | `make run-vcm-shift` (VCM 10 mV above the reference midpoint) | 0.139 | 0.316 | 25.01 | 0.589 | 0.570 | 16.43 | 179.82 / -179.68 / 224.81 |
+
+The hold stage's common-mode offset moved by 9.9 mV with VCM, and
+reading_error_mv by 0.039 mV (channel-typ against vcm-shift), inside the
+0.2 mV that the design review asks for. One channel transient took 14 min
+44 s of CPU time on one thread at typical (the first whole run, `time signoff
+sim`), against the 6 minutes of the plan's simulation budget (see the notes).
+
+## Channel, test mode by pins
+
+| Run | Command | gain_error_pct | reading_error_mv | L | hold CM offset, mV |
+|---|---|---|---|---|---|
+| testmode-typ (PMOS 1.2 um, OP start) | `signoff sim signoff/laucap.toml testmode --corner typ` | 0.112 | 0.418 | 0.558 | 6.45 |
+| testmode-slow (PMOS 1.2 um) | `signoff sim signoff/laucap.toml testmode --corner slow` | 0.578 | 2.205 | 0.454 | 3.41 |
+| testmode-fast (PMOS 1.2 um) | `signoff sim signoff/laucap.toml testmode --corner fast` | 0.076 | 0.201 | 0.658 | 10.28 |
+| testmode-uncoupled (PMOS 1.2 um) | `make run-testmode-uncoupled` (no stator coupling to PM) | 0.099 | 0.384 | 0.565 | 6.45 |
+
+With and without the 20 fF from each stator to PM the test-mode gain error
+differs by 0.013 %, inside the 0.05 % of the design review. testmode-typ was
+made while the benches still started from an operating point rather than the
+50 ns supply ramp.
+
+## Gm stage offset and common mode
+
+| Run | Command | Figures |
+|---|---|---|
+| gm-offset-mc (PMOS 1.2 um) | `signoff sim signoff/laucap.toml gm_offset --corner typ` (20 seeds) | offset_mv 0.052 to 0.343, sigma 0.077; summing-node CM -7.4 to 9.4 mV; its drift over the last ten samples 0.002 to 0.111 mV |
+| gm-cm-current (PMOS 1.2 um) | `make run-gm-cm-current` (100 nA into both summing nodes) | summing-node CM 3.71 mV from VCM, drift 0.068 mV over ten samples; offset_mv 0.141 |
+| plate-width sweep | gm_offset at typical, nominal models, plate PMOS 0.6 / 1.2 / 1.8 / 2.4 um | offset_mv 0.020 / 0.164 / 0.326 / 0.494 |
+| plate-double (PMOS 1.2 um) | `make run-plate-double` | offset_mv 0.164 as drawn, 0.347 with the plate switches doubled: shift 0.183 mV, over the limit |
+| plate-double | `make run-plate-double` | PLATE_DOUBLE |
+
+Without the Gm stage's common-mode loop, 100 nA would add 10.7 mV to both
+summing nodes in every sample (100 nA x 859 ns / 8 pF).
+
+## Loops, bias and power-down
+
+| Run | Command | Figures |
+|---|---|---|
+| loops-typ | `signoff sim signoff/laucap.toml loops --corner typ` | integrator 77.1 deg, its CMFB 91.2, hold 72.3, its CMFB 69.2, Gm auto-zero 98.5, Gm common mode 113.8; integrator dc gain 91.6 dB |
+| loops-slow | `signoff sim signoff/laucap.toml loops --corner slow` | 77.9, 91.5, 73.1, 71.8, 98.9, 115.0 deg; 91.5 dB |
+| loops-fast | `signoff sim signoff/laucap.toml loops --corner fast` | 76.1, 91.2, 71.2, 65.7, 99.2, 110.0 deg; 91.1 dB |
+| bias | `signoff sim signoff/laucap.toml bias --corner typ` (and slow, fast) | start_us 0.147 / 0.153 / 0.145 (after the enable edge; 0.045 / 0.057 / 0.031 after the supply ramp) |
+| powerdown-fast | `signoff sim signoff/laucap.toml powerdown --corner fast` | supply_current_ua 0.312 at 3.6 V, 125 C |
+| hold-miller-unit | the planted fault, loops at typical | hold 50.3 deg and its CMFB 26.2 deg, both below their limits |
