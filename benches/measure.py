@@ -207,25 +207,27 @@ def run_folder():
     return folder
 
 
-def bench_channel(folder):
-    data = load(os.path.join(folder, "channel.dat"))
+def staircase_run(folder, name):
+    """The data of a run from EN, its VDDL and the time EN rose."""
+    data = load(os.path.join(folder, name))
     vddl = parameter("vddl")
     en = crossings(column(data, "time"), column(data, "v(en)"), vddl / 2, falling=False)
     if len(en) != 1:
         raise MeasureError("EN must rise once")
-    figures = conversion(data, vddl, en[0])
+    return data, vddl, en[0]
+
+
+def bench_channel(folder):
+    data, vddl, en = staircase_run(folder, "channel.dat")
+    figures = conversion(data, vddl, en)
     s = samples(data, vddl)
     figures["power_mw"] = power(data, parameter("vdd"), vddl, s["t"][-9], s["t"][-1]) * 1e3
     return figures
 
 
 def bench_testmode(folder):
-    data = load(os.path.join(folder, "testmode.dat"))
-    vddl = parameter("vddl")
-    en = crossings(column(data, "time"), column(data, "v(en)"), vddl / 2, falling=False)
-    if len(en) != 1:
-        raise MeasureError("EN must rise once")
-    figures = conversion(data, vddl, en[0])
+    data, vddl, en = staircase_run(folder, "testmode.dat")
+    figures = conversion(data, vddl, en)
     return {key: figures[key] for key in ("gain_error_pct", "reading_error_mv", "loop_gain", "hold_cm_offset_mv")}
 
 
