@@ -28,7 +28,8 @@ covering test is part of later work, the table says so.
      - ``gm_offset`` with 4.6 pF on PM, worst of 20 seeds at typical; the
        plate switch at twice its width (``make run-plate-double``, which
        first failed with a 0.183 mV shift and led to the 0.6 um PMOS of the
-       plate switches); channel ``gain_error_pct`` at every corner. The
+       plate switches, after which the shift was 0.0014 mV); channel
+       ``gain_error_pct`` at every corner. The
        plate's row in the noise estimate comes with the noise bench, which
        is later work.
    * - R2

@@ -44,7 +44,7 @@ made while the benches still started from an operating point rather than the
 | gm-cm-current (PMOS 1.2 um) | `make run-gm-cm-current` (100 nA into both summing nodes) | summing-node CM 3.71 mV from VCM, drift 0.068 mV over ten samples; offset_mv 0.141 |
 | plate-width sweep | gm_offset at typical, nominal models, plate PMOS 0.6 / 1.2 / 1.8 / 2.4 um | offset_mv 0.020 / 0.164 / 0.326 / 0.494 |
 | plate-double (PMOS 1.2 um) | `make run-plate-double` | offset_mv 0.164 as drawn, 0.347 with the plate switches doubled: shift 0.183 mV, over the limit |
-| plate-double | `make run-plate-double` | PLATE_DOUBLE |
+| plate-double | `make run-plate-double` | offset_mv 0.0196 as drawn, 0.0183 with the plate switches doubled: shift 0.0014 mV |
 
 Without the Gm stage's common-mode loop, 100 nA would add 10.7 mV to both
 summing nodes in every sample (100 nA x 859 ns / 8 pF).
