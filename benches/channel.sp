@@ -7,7 +7,7 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param tsample=1.25u
 * sensor steps land mid-phi1, while S1, S2 and PM are all at F
 .param tstep1={tb + 26*tsample + 195n}
-.param tstep2={tb + 36*tsample + 195n}
+.param tstep2={tb + 40*tsample + 195n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -76,7 +76,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 59.01u uic
+tran 10n 69.01u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

@@ -61,7 +61,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
-tran 10n 46.51u uic
+tran 10n 51.51u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

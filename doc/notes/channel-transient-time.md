@@ -17,7 +17,9 @@ Fixes: the bench clock is a smooth source with the same 1 ns edges through
 50 ohm (8 points a period when idle), `tran 10n` leaves the step to the
 truncation error, `set xtrtol=7` gives the XSPICE parts the analog default
 again (419 points a sample), and the staircase holds each step for 10 samples
-instead of 14 (59 us in all).
+instead of 14 (59 us in all). The steps were later given 14 samples again
+(69 us in all), because 10 samples at the slow corner's L of 0.46 left up to
+0.9 mV of settling in the figures.
 
 With the blocks as first cut, one whole channel transient at typical took
 14.5 minutes on one thread (`signoff sim signoff/laucap.toml channel --corner
