@@ -40,9 +40,9 @@ covering test is part of later work, the table says so.
        at the same current density, so gm follows 1/R; the 2 pF dummy keeps
        C_PM and L equal in both modes.
      - ``channel`` and ``testmode`` print ``loop_gain`` (L) from the ratio of
-       successive errors during wake-up, to lie within 0.4 to 1.5: 0.571 and
-       0.558 at typical, 0.457 to 0.680 over the corners (runs in the
-       recorded runs).
+       successive errors during wake-up, to lie within 0.4 to 1.5: 0.562 and
+       0.557 at typical, 0.459 to 0.676 over the corners (sign-off run of
+       CI).
    * - R3
      - Feeding back only VOP let the hold stage's common-mode error reach Vo
        one for one (2 to 4.5 mV).
@@ -80,8 +80,8 @@ covering test is part of later work, the table says so.
      - The 10-sample reset counts from the enabled sample boundary in
        parallel with the bias start-up, and L stays above 0.4.
      - ``channel`` ``wakeup_us`` with EN rising 2 ns after a sample
-       boundary, so that it waits one whole sample: 26.3 us at typical and
-       30.0 us at the slow corner.
+       boundary, so that it waits one whole sample: 26.2 us at typical and
+       30.0 us at the slow corner (sign-off run of CI).
    * - R7
      - A reader latching on a VALID high in phi1 saw the 80 mV kick that the
        stators and the next stage draw from VOP.
@@ -106,15 +106,18 @@ covering test is part of later work, the table says so.
      - major
      - One staircase transient per mode, and faults aimed at short benches.
      - One channel transient took 14 min 44 s of CPU time on one thread at
-       typical, over the 6 minutes of the budget; the causes found and the
-       time still spent are in the notes. CI runs the corners in parallel.
+       typical (59 us of staircase), and about 16 minutes once the steps
+       were lengthened (69 us), over the 6 minutes of the budget; the causes
+       found and the time still spent are in the notes. CI runs the corners
+       in parallel and took 28 minutes in all.
    * - R10
      - Power, MIM area and the gm convention were understated; a plain pair
        gives half the gm into each side.
      - minor
      - Budgets raised to 0.8 mW and 31 pF; gm is the current into each
        integrator input per volt at the gate.
-     - ``channel`` ``power_mw`` at typical (0.589 mW), and ``loop_gain``.
+     - ``channel`` ``power_mw`` at typical (0.589 mW, sign-off run of CI),
+       and ``loop_gain``.
    * - R11
      - Auto-zero nulls only one output quantity, so a tail-to-load mismatch
        leaves a common-mode output current that the sign swap does not
@@ -127,7 +130,7 @@ covering test is part of later work, the table says so.
      - ``loops`` prints ``gm_cm_pm_deg`` (113.8 deg at typical);
        ``gm_offset`` prints the summing nodes' common mode and its drift over
        the last ten samples for every seed (within 9.4 mV of VCM and
-       0.11 mV of drift over 20 seeds); ``make run-gm-cm-current`` adds
+       0.13 mV of drift over 20 seeds, sign-off run of CI); ``make run-gm-cm-current`` adds
        100 nA to both summing nodes and leaves them 3.7 mV from VCM with
        0.07 mV of drift. The signoff configuration has no row for these
        figures, since a goal there can bound only a row's figure.

@@ -28,11 +28,37 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads and bottom-plate
-parasitics; the Gm core is not drawn yet. The run that made each figure is
-named in the last column and recorded in `doc/runs.md`.
+The figures below are from the sign-off run of CI on this tree (`bash
+.ci/run`, which runs `signoff run signoff/laucap.toml`). Every one comes from
+schematic netlists with estimated wire loads and bottom-plate parasitics,
+since the Gm core is not drawn yet. The design review's own runs and their
+figures are in `doc/runs.md`.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Gain error, normal mode | at most 1 % | 0.069 % | 0.043 % | 0.063 % |
+| Gain error, test mode by pins | at most 1 % | 0.030 % | 0.041 % | 0.108 % |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.139 mV | 0.139 mV | 0.189 mV |
+| Wake-up from EN to 0.1 % of full scale | at most 40 us | 26.2 us | 30.0 us | 23.8 us |
+| Active power | at most 1.5 mW (typical) | 0.589 mW | 0.400 mW | 0.930 mW |
+| Power-down current at 3.6 V, 125 C | at most 2 uA (fast) | | | 0.312 uA |
+| Gm residual offset, worst of 20 seeds | at most 0.5 mV (typical) | 0.317 mV | | |
+| Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.1 / 91.2 | 77.9 / 91.5 | 76.1 / 91.2 |
+| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 69.2 | 73.1 / 71.8 | 71.2 / 65.7 |
+| Gm auto-zero loop phase margin | at least 60 deg | 99.0 | 99.6 | 99.9 |
+| Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us |
+| Output noise, nonlinearity, model agreement, logic bench and flow | | not built yet | | |
+
+Beside the rows, the channel bench read Vo = 180.14, -180.11 and 225.12 mV at
+dC/C = +0.2, -0.2 and +0.25 at typical, L = 0.562 (0.461 slow, 0.676 fast;
+test mode 0.557, 0.459, 0.658), and a hold common-mode offset of 6.5 mV that
+the chop keeps out of Vo. The Gm stage's common-mode loop has 113.8 deg of
+phase margin at typical and held the summing nodes within 9.4 mV of VCM over
+the 20 seeds. Noise, the model, the sequencer's own bench and flow, the drawn
+Gm core, the datasheet and the tester procedure are later work and stand in
+`signoff/pending`.
+
+![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
 ## Files
 

@@ -1,20 +1,39 @@
 # Recorded runs
 
 Each run below was made with `signoff sim` (one bench, one corner, schematic
-netlists) or with the make target named. Figures are copied from what the run
-printed. Runs marked "PMOS 1.2 um" were made before the plate switches of the
-Gm stage were narrowed to their final 0.6 um PMOS; the plate change moves the
-Gm stage's offset and nothing that the chop does not already cancel, and the
-sign-off run in CI repeats every row on the final tree.
+netlists) or with the make target named, and its figures are copied from what
+it printed. Runs marked "PMOS 1.2 um" were made before the plate switches of
+the Gm stage were narrowed to their final 0.6 um PMOS, and runs marked "10
+samples" before the staircase steps were lengthened from 10 to 14 samples;
+their gain and reading errors still hold some settling, up to 0.9 mV at the
+slow corner. The sign-off run of CI repeats every row on the final tree; its
+figures are in the first table and in the README.
 
-## Channel, normal mode
+## Sign-off run of CI on the final tree
+
+| Bench | Corner | Figures |
+|---|---|---|
+| channel | typ | gain_error_pct 0.069, reading_error_mv 0.139, wakeup_us 26.25, power_mw 0.589, L 0.562, hold CM offset 6.49 mV, Vo 180.14 / -180.11 / 225.12 mV |
+| channel | slow | gain_error_pct 0.043, reading_error_mv 0.139, wakeup_us 30.01, power_mw 0.400, L 0.461, hold CM offset 3.82 mV |
+| channel | fast | gain_error_pct 0.063, reading_error_mv 0.189, wakeup_us 23.75, power_mw 0.930, L 0.676, hold CM offset 10.41 mV |
+| testmode | typ / slow / fast | gain_error_pct 0.030 / 0.041 / 0.108, L 0.557 / 0.459 / 0.658 |
+| gm_offset | typ, 20 seeds | offset_mv 0.0005 to 0.317; summing-node CM -7.4 to 9.4 mV, drift over ten samples -0.006 to 0.126 mV |
+| loops | typ / slow / fast | integrator 77.1 / 77.9 / 76.1 deg, CMFB 91.2 / 91.5 / 91.2; hold 72.3 / 73.1 / 71.2, CMFB 69.2 / 71.8 / 65.7; Gm auto-zero 99.0 / 99.6 / 99.9; Gm common mode 113.8 / 115.0 / 110.0; integrator dc gain 91.6 / 91.5 / 91.1 dB |
+| bias | typ / slow / fast | start_us 0.147 / 0.153 / 0.145 |
+| powerdown | fast | supply_current_ua 0.312 |
+| fault hold_miller_unit | every corner | caught (the hold stage's margin fails) |
+
+The whole CI run took 27 min 53 s on 8 cores; each channel transient about
+16 minutes of one core.
+
+## Channel, normal mode, during design
 
 | Run | Command | gain_error_pct | reading_error_mv | wakeup_us | power_mw | L | hold CM offset, mV | Vo at +0.2 / -0.2 / +0.25, mV |
 |---|---|---|---|---|---|---|---|---|
-| channel-typ (PMOS 1.2 um) | `make channel` | 0.070 | 0.355 | 26.25 | 0.589 | 0.571 | 6.49 | 180.07 / -179.67 / 224.65 |
-| channel-slow (PMOS 1.2 um) | `signoff sim signoff/laucap.toml channel --corner slow` | 0.600 | 2.648 | 30.00 | 0.401 | 0.457 | 3.84 | 180.03 / -177.81 / 222.35 |
-| channel-fast (PMOS 1.2 um) | `signoff sim signoff/laucap.toml channel --corner fast` | 0.006 | 0.048 | 23.75 | 0.930 | 0.680 | 10.41 | 180.03 / -179.99 / 225.05 |
-| vcm-shift (PMOS 1.2 um) | `make run-vcm-shift` (VCM 10 mV above the reference midpoint) | 0.139 | 0.316 | 25.01 | 0.589 | 0.570 | 16.43 | 179.82 / -179.68 / 224.81 |
+| channel-typ (PMOS 1.2 um, 10 samples) | `make channel` | 0.070 | 0.355 | 26.25 | 0.589 | 0.571 | 6.49 | 180.07 / -179.67 / 224.65 |
+| channel-slow (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml channel --corner slow` | 0.600 | 2.648 | 30.00 | 0.401 | 0.457 | 3.84 | 180.03 / -177.81 / 222.35 |
+| channel-fast (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml channel --corner fast` | 0.006 | 0.048 | 23.75 | 0.930 | 0.680 | 10.41 | 180.03 / -179.99 / 225.05 |
+| vcm-shift (PMOS 1.2 um, 10 samples) | `make run-vcm-shift` (VCM 10 mV above the reference midpoint) | 0.139 | 0.316 | 25.01 | 0.589 | 0.570 | 16.43 | 179.82 / -179.68 / 224.81 |
 
 The hold stage's common-mode offset moved by 9.9 mV with VCM, and
 reading_error_mv by 0.039 mV (channel-typ against vcm-shift), inside the
@@ -22,14 +41,14 @@ reading_error_mv by 0.039 mV (channel-typ against vcm-shift), inside the
 44 s of CPU time on one thread at typical (the first whole run, `time signoff
 sim`), against the 6 minutes of the plan's simulation budget (see the notes).
 
-## Channel, test mode by pins
+## Channel, test mode by pins, during design
 
 | Run | Command | gain_error_pct | reading_error_mv | L | hold CM offset, mV |
 |---|---|---|---|---|---|
-| testmode-typ (PMOS 1.2 um, OP start) | `signoff sim signoff/laucap.toml testmode --corner typ` | 0.112 | 0.418 | 0.558 | 6.45 |
-| testmode-slow (PMOS 1.2 um) | `signoff sim signoff/laucap.toml testmode --corner slow` | 0.578 | 2.205 | 0.454 | 3.41 |
-| testmode-fast (PMOS 1.2 um) | `signoff sim signoff/laucap.toml testmode --corner fast` | 0.076 | 0.201 | 0.658 | 10.28 |
-| testmode-uncoupled (PMOS 1.2 um) | `make run-testmode-uncoupled` (no stator coupling to PM) | 0.099 | 0.384 | 0.565 | 6.45 |
+| testmode-typ (PMOS 1.2 um, 10 samples, OP start) | `signoff sim signoff/laucap.toml testmode --corner typ` | 0.112 | 0.418 | 0.558 | 6.45 |
+| testmode-slow (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml testmode --corner slow` | 0.578 | 2.205 | 0.454 | 3.41 |
+| testmode-fast (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml testmode --corner fast` | 0.076 | 0.201 | 0.658 | 10.28 |
+| testmode-uncoupled (PMOS 1.2 um, 10 samples) | `make run-testmode-uncoupled` (no stator coupling to PM) | 0.099 | 0.384 | 0.565 | 6.45 |
 
 With and without the 20 fF from each stator to PM the test-mode gain error
 differs by 0.013 %, inside the 0.05 % of the design review. testmode-typ was
