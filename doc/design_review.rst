@@ -127,10 +127,10 @@ covering test is part of later work, the table says so.
      - major
      - A common-mode loop in the Gm stage senses the integrator's virtual
        grounds with gate-only devices and corrects the Gm load currents.
-     - ``loops`` prints ``gm_cm_pm_deg`` (113.8 deg at typical);
-       ``gm_offset`` prints the summing nodes' common mode and its drift over
-       the last ten samples for every seed (within 9.4 mV of VCM and
-       0.13 mV of drift over 20 seeds, sign-off run of CI); ``make run-gm-cm-current`` adds
-       100 nA to both summing nodes and leaves them 3.7 mV from VCM with
-       0.07 mV of drift. The signoff configuration has no row for these
-       figures, since a goal there can bound only a row's figure.
+     - ``loops`` prints ``gm_cm_pm_deg`` (113.8 deg at typical); ``gm_offset``
+       prints the summing nodes' common mode and its drift over the last ten
+       samples for every seed (within 9.4 mV of VCM and 0.13 mV of drift over
+       20 seeds, sign-off run of CI); ``make run-gm-cm-current`` adds 100 nA to
+       both summing nodes and leaves them 3.7 mV from VCM with 0.07 mV of
+       drift. The signoff configuration has no row for these figures, since a
+       goal there can bound only a row's figure.
