@@ -53,8 +53,8 @@ covering test is part of later work, the table says so.
        Accelerometer", Section III.A).
      - ``channel`` prints ``hold_cm_offset_mv`` beside ``reading_error_mv``;
        ``make run-vcm-shift`` moves VCM 10 mV off the reference midpoint and
-       must move ``reading_error_mv`` by less than 0.2 mV: it moved by
-       0.039 mV while the common-mode offset moved by 9.9 mV.
+       must move ``reading_error_mv`` by less than 0.2 mV: on the final tree
+       it moved by 0.167 mV while the common-mode offset moved by 9.95 mV.
    * - R4
      - Stator pad and bond-wire coupling to PM added to the 1 pF of test banks
        while the stators kept stepping in test mode: 1 % of gain for 10 fF.
@@ -63,7 +63,8 @@ covering test is part of later work, the table says so.
        have their own drive switches.
      - ``testmode`` carries 20 fF from each stator to PM;
        ``make run-testmode-uncoupled`` repeats it without them, and
-       ``gain_error_pct`` must agree within 0.05 %: 0.112 % against 0.099 %.
+       ``gain_error_pct`` must agree within 0.05 %: 0.030 % against 0.053 %
+       on the final tree.
    * - R5
      - The frozen-phase noise decks had floating nodes and left out the
        second boxcar window, the plate, the hold's common mode and the hold

@@ -26,6 +26,14 @@ figures are in the first table and in the README.
 The whole CI run took 27 min 53 s on 8 cores; each channel transient about
 16 minutes of one core.
 
+## Design review runs on the final tree
+
+| Run | Command | Figures | Against the sign-off run |
+|---|---|---|---|
+| vcm-shift | `make run-vcm-shift` | reading_error_mv 0.306, gain_error_pct 0.019, hold CM offset 16.45 mV, Vo 180.03 / -180.03 / 225.31 mV, L 0.563 | the hold CM offset moved by 9.95 mV and reading_error_mv by 0.167 mV (0.139 in channel typ), inside 0.2 mV |
+| testmode-uncoupled | `make run-testmode-uncoupled` | gain_error_pct 0.053, L 0.561 | 0.030 % with the 20 fF couplings: 0.022 % apart, inside 0.05 % |
+| plate-double | `make run-plate-double` | offset_mv 0.0196 as drawn, 0.0183 with the plate switches doubled | shift 0.0014 mV, inside 0.1 mV |
+
 ## Channel, normal mode, during design
 
 | Run | Command | gain_error_pct | reading_error_mv | wakeup_us | power_mw | L | hold CM offset, mV | Vo at +0.2 / -0.2 / +0.25, mV |
@@ -35,9 +43,8 @@ The whole CI run took 27 min 53 s on 8 cores; each channel transient about
 | channel-fast (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml channel --corner fast` | 0.006 | 0.048 | 23.75 | 0.930 | 0.680 | 10.41 | 180.03 / -179.99 / 225.05 |
 | vcm-shift (PMOS 1.2 um, 10 samples) | `make run-vcm-shift` (VCM 10 mV above the reference midpoint) | 0.139 | 0.316 | 25.01 | 0.589 | 0.570 | 16.43 | 179.82 / -179.68 / 224.81 |
 
-The hold stage's common-mode offset moved by 9.9 mV with VCM, and
-reading_error_mv by 0.039 mV (channel-typ against vcm-shift), inside the
-0.2 mV that the design review asks for. One channel transient took 14 min
+In these runs the hold stage's common-mode offset moved by 9.9 mV with VCM,
+and reading_error_mv by 0.039 mV (channel-typ against vcm-shift). One channel transient took 14 min
 44 s of CPU time on one thread at typical (the first whole run, `time signoff
 sim`), against the 6 minutes of the plan's simulation budget (see the notes).
 
@@ -50,10 +57,9 @@ sim`), against the 6 minutes of the plan's simulation budget (see the notes).
 | testmode-fast (PMOS 1.2 um, 10 samples) | `signoff sim signoff/laucap.toml testmode --corner fast` | 0.076 | 0.201 | 0.658 | 10.28 |
 | testmode-uncoupled (PMOS 1.2 um, 10 samples) | `make run-testmode-uncoupled` (no stator coupling to PM) | 0.099 | 0.384 | 0.565 | 6.45 |
 
-With and without the 20 fF from each stator to PM the test-mode gain error
-differs by 0.013 %, inside the 0.05 % of the design review. testmode-typ was
-made while the benches still started from an operating point rather than the
-50 ns supply ramp.
+In these runs the test-mode gain error with and without the 20 fF from each
+stator to PM differed by 0.013 %. testmode-typ was made while the benches
+still started from an operating point rather than the 50 ns supply ramp.
 
 ## Gm stage offset and common mode
 
@@ -63,7 +69,6 @@ made while the benches still started from an operating point rather than the
 | gm-cm-current (PMOS 1.2 um) | `make run-gm-cm-current` (100 nA into both summing nodes) | summing-node CM 3.71 mV from VCM, drift 0.068 mV over ten samples; offset_mv 0.141 |
 | plate-width sweep | gm_offset at typical, nominal models, plate PMOS 0.6 / 1.2 / 1.8 / 2.4 um | offset_mv 0.020 / 0.164 / 0.326 / 0.494 |
 | plate-double (PMOS 1.2 um) | `make run-plate-double` | offset_mv 0.164 as drawn, 0.347 with the plate switches doubled: shift 0.183 mV, over the limit |
-| plate-double | `make run-plate-double` | offset_mv 0.0196 as drawn, 0.0183 with the plate switches doubled: shift 0.0014 mV |
 
 Without the Gm stage's common-mode loop, 100 nA would add 10.7 mV to both
 summing nodes in every sample (100 nA x 859 ns / 8 pF).
