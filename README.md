@@ -83,8 +83,8 @@ listed in `signoff/pending` with its reason.
 ## Use
 
 The main job, the whole channel converting the bench sensor at the typical
-corner, printing Vo at each step and its figures (about 15 minutes on one
-thread):
+corner, printing Vo at each step and its figures (about 16 minutes of one
+core in the sign-off run of CI):
 
     make channel
 
