@@ -14,7 +14,9 @@ $(VVP): logic/laucap_cosim.sv logic/laucap_seq.sv
 channel: all
 	signoff sim $(CONFIG) channel --corner typ
 
+# on a fresh machine the tests bring in what they import
 test:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

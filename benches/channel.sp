@@ -5,9 +5,10 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param vcm_shift=0
 .param tb=1406.25n
 .param tsample=1.25u
-* sensor steps land mid-phi1, while S1, S2 and PM are all at F
-.param tstep1={tb + 26*tsample + 195n}
-.param tstep2={tb + 40*tsample + 195n}
+* the first step from EN is full scale; the next ones land mid-phi1, while
+* S1, S2 and PM are all at F
+.param tstep1={tb + 16*tsample + 195n}
+.param tstep2={tb + 25*tsample + 195n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -38,10 +39,10 @@ vtest_run test_run 0 0
 * bench sensor: C1 = 1 pF (1 + x), C2 = 1 pF (1 - x). Each value of x has its
 * own pair of capacitors, switched in mid-phi1 while S1, S2 and PM all sit at F,
 * because a behavioural ddt() capacitor in ngspice lost most of its charge
-vdcc dcc 0 pwl(0 0.2 {tstep1} 0.2 {tstep1 + 1n} -0.2 {tstep2} -0.2 {tstep2 + 1n} 0.25)
-vsel_plus sel_plus 0 pwl(0 1 {tstep1} 1 {tstep1 + 1n} 0)
-vsel_minus sel_minus 0 pwl(0 0 {tstep1} 0 {tstep1 + 1n} 1 {tstep2} 1 {tstep2 + 1n} 0)
-vsel_full sel_full 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} 1)
+vdcc dcc 0 pwl(0 0.25 {tstep1} 0.25 {tstep1 + 1n} 0.2 {tstep2} 0.2 {tstep2 + 1n} -0.2)
+vsel_full sel_full 0 pwl(0 1 {tstep1} 1 {tstep1 + 1n} 0)
+vsel_plus sel_plus 0 pwl(0 0 {tstep1} 0 {tstep1 + 1n} 1 {tstep2} 1 {tstep2 + 1n} 0)
+vsel_minus sel_minus 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} 1)
 c1_plus s1 n1_plus 1.2p
 c2_plus s2 n2_plus 0.8p
 s1_plus n1_plus pm sel_plus 0 sensor_switch
@@ -75,13 +76,13 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 69.01u uic
+save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+tran 10n 44.01u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata channel.dat v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+wrdata channel.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
 .endc
 .end

@@ -15,6 +15,8 @@ import numpy as np
 FULL_SCALE = 0.225  # V, Vref * 0.25
 WAKE_BAND = 1e-3 * FULL_SCALE
 SAMPLE = 1.25e-6
+# the plate-to-PM phase ends each sample; VALID is held low through wake-up
+CHANNEL_STROBE = "v(x_chip.pl_pm)"
 
 
 class MeasureError(Exception):
@@ -98,10 +100,10 @@ def phase_margin(frequency, real, imaginary):
 
 # sampled channel output
 
-def samples(data, vddl):
-    """Vo, hold common mode and dC/C at the end of each phi3 (VALID falling)."""
+def samples(data, strobe, level):
+    """Vo, hold common mode and dC/C at the end of each phi3 (the strobe falling)."""
     t = column(data, "time")
-    ends = crossings(t, column(data, "v(valid)"), vddl / 2, falling=True)
+    ends = crossings(t, column(data, strobe), level, falling=True)
     if len(ends) < 4:
         raise MeasureError("fewer than four samples")
     at = ends - 1e-9
@@ -125,26 +127,34 @@ def segments(dcc):
     return [(edges[i], edges[i + 1]) for i in range(len(edges) - 1)]
 
 
-def loop_gain(errors):
-    """L from the ratio of successive errors, e[k+1] = (1 - L) e[k], once the loop runs."""
+def loop_gain(values):
+    """L from the ratio of successive errors, e[k+1] = (1 - L) e[k], of single samples.
+
+    values runs from the held state to the settled one. Each sample is taken
+    against the last sample of its own parity, which removes the hold stage's
+    common-mode offset that the chop adds with alternating sign.
+    """
+    values = np.asarray(values)
+    if len(values) < 6:
+        raise MeasureError("too few samples to estimate L")
+    parity_last = np.where((len(values) - 1 - np.arange(len(values))) % 2 == 0, values[-1], values[-2])
+    errors = values - parity_last
     moving = [k for k in range(len(errors) - 1) if abs(errors[k + 1]) < 0.9 * abs(errors[k])]
     if not moving:
         raise MeasureError("the error never shrinks")
-    big = np.abs(errors) > max(1e-3, 0.02 * np.max(np.abs(errors)))
-    # the first pair mixes a held sample with a running one
-    ratios = [errors[k + 1] / errors[k] for k in range(moving[0] + 1, len(errors) - 1) if big[k] and big[k + 1]]
+    big = np.abs(errors) > max(5e-5, 2e-4 * np.max(np.abs(errors)))
+    ratios = [errors[k + 1] / errors[k] for k in range(moving[0], len(errors) - 2) if big[k] and big[k + 1]]
     if len(ratios) < 2:
         raise MeasureError("too few settling samples to estimate L")
     return 1.0 - float(np.median(ratios))
 
 
-def conversion(data, vddl, run_start, first_index=0):
+def conversion(data, vdd, vddl, run_start, strobe):
     """Figures of a staircase run: settled Vo of each step against Vref dC/C."""
-    s = samples(data, vddl)
+    s = samples(data, strobe, vdd / 2)
     vo_pair = pairs(s["vo"])
     t_pair = s["t"][1:]
     dcc = s["dcc"][1:]
-    in_run = t_pair > run_start
     steps = []
     for start, end in segments(dcc):
         if end - start < 4:
@@ -163,17 +173,32 @@ def conversion(data, vddl, run_start, first_index=0):
     slope = (plus[0]["vo"] - minus[0]["vo"]) / (plus[0]["vref"] * 0.2 - minus[0]["vref"] * -0.2)
     figures["gain_error_pct"] = abs(slope - 1) * 100
     figures["reading_error_mv"] = max(abs(x["error"]) for x in steps) * 1e3
+
+    # wake-up on the first step, from EN
     first = steps[0]
     window = slice(first["start"], first["end"])
     errors = vo_pair[window] - first["vo"]
     times = t_pair[window]
-    running = in_run[window]
-    figures["loop_gain"] = loop_gain(errors[running])
+    single = s["vo"][1:][window]
+    figures["loop_gain"] = loop_gain(single[times > run_start])
     outside = np.nonzero(np.abs(errors) > WAKE_BAND)[0]
     if len(outside) and outside[-1] + 1 >= len(errors) - 1:
         raise MeasureError("first step not settled to 0.1 % of full scale")
     settled_at = times[outside[-1] + 1] if len(outside) else times[0]
     figures["wakeup_us"] = (settled_at - run_start) * 1e6
+
+    # first VALID after EN, and the error of the sample that it marks
+    t = column(data, "time")
+    rises = crossings(t, column(data, "v(valid)"), vddl / 2, falling=False)
+    rises = rises[rises > run_start]
+    if len(rises) == 0:
+        raise MeasureError("VALID never rises after EN")
+    marked = np.nonzero(t_pair > rises[0])[0]
+    if len(marked) == 0 or marked[0] >= first["end"]:
+        raise MeasureError("the first VALID falls outside the first step")
+    figures["valid_after_en_us"] = (rises[0] - run_start) * 1e6
+    figures["valid_error_mv"] = abs(float(vo_pair[marked[0]] - first["vo"])) * 1e3
+
     figures["hold_cm_offset_mv"] = float(np.mean(s["cm"][first["end"] - 1:first["end"] + 1])) * 1e3
     for x in steps:
         figures[f"vo_mv_at_{x['dcc']:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")] = x["vo"] * 1e3
@@ -219,15 +244,16 @@ def staircase_run(folder, name):
 
 def bench_channel(folder):
     data, vddl, en = staircase_run(folder, "channel.dat")
-    figures = conversion(data, vddl, en)
-    s = samples(data, vddl)
-    figures["power_mw"] = power(data, parameter("vdd"), vddl, s["t"][-9], s["t"][-1]) * 1e3
+    vdd = parameter("vdd")
+    figures = conversion(data, vdd, vddl, en, CHANNEL_STROBE)
+    s = samples(data, CHANNEL_STROBE, vdd / 2)
+    figures["power_mw"] = power(data, vdd, vddl, s["t"][-9], s["t"][-1]) * 1e3
     return figures
 
 
 def bench_testmode(folder):
     data, vddl, en = staircase_run(folder, "testmode.dat")
-    figures = conversion(data, vddl, en)
+    figures = conversion(data, parameter("vdd"), vddl, en, CHANNEL_STROBE)
     return {key: figures[key] for key in ("gain_error_pct", "reading_error_mv", "loop_gain", "hold_cm_offset_mv")}
 
 
@@ -248,17 +274,17 @@ def bench_bias(folder):
 
 def bench_gm_offset(folder):
     data = load(os.path.join(folder, "gm_offset.dat"))
-    vddl = parameter("vddl")
     vdd = parameter("vdd")
     t = column(data, "time")
-    ends = crossings(t, column(data, "v(valid)"), vddl / 2, falling=True)
+    ends = crossings(t, column(data, "v(pl_pm)"), vdd / 2, falling=True)
     if len(ends) < 8:
         raise MeasureError("fewer than eight samples")
     at = ends - 1e-9
     diff = np.interp(at, t, column(data, "v(int_p)")) - np.interp(at, t, column(data, "v(int_n)"))
     step = np.interp(at, t, column(data, "v(step)"))
-    # odd samples integrate with the gm sign flipped, signal and offset alike
-    sign = np.where(np.interp(at, t, column(data, "v(f_odd)")) > vdd / 2, -1.0, 1.0)
+    # odd samples integrate with the gm sign flipped, signal and offset alike;
+    # the F select changes as phi3 ends, so its parity is read inside phi3
+    sign = np.where(np.interp(ends - 200e-9, t, column(data, "v(f_odd)")) > vdd / 2, -1.0, 1.0)
     moves = np.diff(diff) * sign[1:]
     applied = step[1:]
     driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]

@@ -6,7 +6,7 @@ testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .param tb=1406.25n
 .param tsample=1.25u
 * TEST_SIGN changes at a boundary; the sequencer takes it at the next one
-.param tsign={tb + 25*tsample + 100n}
+.param tsign={tb + 15*tsample + 100n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -60,13 +60,13 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
-tran 10n 51.51u uic
+save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
+tran 10n 34.01u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata testmode.dat v(vop) v(von) v(valid) v(refp) v(refn) v(dcc) v(en)
+wrdata testmode.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
 .endc
 .end

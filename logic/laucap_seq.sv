@@ -43,7 +43,11 @@ module laucap_seq (
   output logic test_done
 );
 
-  localparam int WAKE_SAMPLES = 10;
+  // the integrator is held in reset for RESET_SAMPLES from EN, and VALID
+  // stays low for SETTLE_SAMPLES more while the loop settles
+  localparam int RESET_SAMPLES = 4;
+  localparam int SETTLE_SAMPLES = 8;
+  localparam int WAKE_SAMPLES = RESET_SAMPLES + SETTLE_SAMPLES;
 
   // reset: asynchronous assert, synchronous release
   logic rst_meta, rst_sync;
@@ -62,7 +66,7 @@ module laucap_seq (
   logic [4:0] count_next;
   logic       boundary;
   logic       active, odd, test, sign;
-  logic [3:0] wake;
+  logic [4:0] wake;
 
   assign count_next = count + 5'd1;
   assign boundary   = (count == 5'd31);
@@ -74,7 +78,7 @@ module laucap_seq (
       odd    <= 1'b0;
       test   <= 1'b0;
       sign   <= 1'b0;
-      wake   <= 4'd0;
+      wake   <= 5'd0;
     end else begin
       count <= count_next;
       if (boundary) begin
@@ -82,13 +86,13 @@ module laucap_seq (
         odd    <= en_sync & active & ~odd;
         test   <= test_en;
         sign   <= test_sign;
-        if (!en_sync || !active) wake <= 4'(WAKE_SAMPLES);
-        else if (wake != 4'd0)   wake <= wake - 4'd1;
+        if (!en_sync || !active) wake <= 5'(WAKE_SAMPLES);
+        else if (wake != 5'd0)   wake <= wake - 5'd1;
       end
     end
 
   // state of the sample that the next rising edge starts or continues
-  logic       active_n, odd_n, test_n, sign_n, waking_n;
+  logic       active_n, odd_n, test_n, sign_n, waking_n, settling_n;
   logic [5:0] slot_n;
 
   always_comb begin
@@ -97,30 +101,32 @@ module laucap_seq (
       odd_n    = en_sync & active & ~odd;
       test_n   = test_en;
       sign_n   = test_sign;
-      waking_n = !(en_sync && active) || (wake > 4'd1);
+      waking_n   = !(en_sync && active) || (wake > 5'(SETTLE_SAMPLES + 1));
+      settling_n = !(en_sync && active) || (wake > 5'd1);
     end else begin
       active_n = active;
       odd_n    = odd;
       test_n   = test;
       sign_n   = sign;
-      waking_n = (wake != 4'd0);
+      waking_n   = (wake > 5'(SETTLE_SAMPLES));
+      settling_n = (wake != 5'd0);
     end
     slot_n = {count_next, 1'b0};
   end
 
   // rising-edge copies: windows rounded out to even slots
   logic e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm;
-  logic e_phi2, e_phi3, e_int_cds, e_int_run, e_samp_a, e_hold_a, e_samp_b, e_hold_b;
+  logic e_gm2, e_gm3, e_phi3, e_int_cds, e_int_run, e_samp_a, e_hold_a, e_samp_b, e_hold_b;
   logic e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n;
-  logic r_gm_sign, r_int_rst, r_test_mode, r_enable;
+  logic r_gm_sign, r_int_rst, r_test_mode, r_enable, r_ready;
 
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
       {e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm} <= 7'b0110000;
-      {e_phi2, e_phi3, e_int_cds, e_int_run} <= 4'b0;
+      {e_gm2, e_gm3, e_phi3, e_int_cds, e_int_run} <= 5'b0;
       {e_samp_a, e_hold_a, e_samp_b, e_hold_b} <= 4'b0;
       {e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n} <= 5'b0;
-      {r_gm_sign, r_int_rst, r_test_mode, r_enable} <= 4'b0;
+      {r_gm_sign, r_int_rst, r_test_mode, r_enable, r_ready} <= 5'b0;
     end else begin
       logic phase1, phase2, phase3, run, drive_p_a;
       phase1 = slot_n < 6'd20;
@@ -138,15 +144,20 @@ module laucap_seq (
       e_pl_pm   <= active_n && phase3;
 
       // gm output and integrator
-      e_phi2    <= active_n && phase2;
+      // the output gate closes half a period before each phase ends, so the
+      // sign select changes at slot 42 with the gate open on both sides; both
+      // windows last 20 slots
+      e_gm2     <= active_n && slot_n >= 6'd20 && slot_n < 6'd40;
+      e_gm3     <= active_n && slot_n >= 6'd42 && slot_n < 6'd62;
       e_phi3    <= active_n && phase3;
-      r_gm_sign <= odd_n ? !phase3 : phase3;
+      r_gm_sign <= active_n && (odd_n ? !phase3 : phase3);
       // the integrator keeps Cint on its output half a period past the sample
       // instant, so the charge still on the summing nodes reaches Cint, and
       // clamps for offset storage from slot 2
       e_int_cds <= active_n && slot_n >= 6'd2 && phase1;
       e_int_run <= active_n && !phase1;
       r_int_rst <= active_n && waking_n;
+      r_ready   <= active_n && !settling_n;
 
       // hold pairs: A holds in even samples, B in odd ones
       e_hold_a  <= active_n && !odd_n;
@@ -167,23 +178,22 @@ module laucap_seq (
 
   // falling-edge copies, half a period later
   logic l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm;
-  logic l_phi2, l_phi3, l_int_run, l_samp_a, l_hold_a, l_samp_b, l_hold_b;
-  logic l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd;
+  logic l_gm2, l_gm3, l_phi3, l_int_run, l_samp_a, l_hold_a, l_samp_b, l_hold_b;
+  logic l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n;
 
   always_ff @(negedge clk or negedge rst_sync)
     if (!rst_sync) begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <= 7'b0110000;
-      {l_phi2, l_phi3, l_int_run} <= 3'b0;
+      {l_gm2, l_gm3, l_phi3, l_int_run} <= 4'b0;
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= 4'b0;
-      {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd} <= 6'b0;
+      {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n} <= 5'b0;
     end else begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <=
         {e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm};
-      {l_phi2, l_phi3, l_int_run} <= {e_phi2, e_phi3, e_int_run};
+      {l_gm2, l_gm3, l_phi3, l_int_run} <= {e_gm2, e_gm3, e_phi3, e_int_run};
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= {e_samp_a, e_hold_a, e_samp_b, e_hold_b};
       {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n} <=
         {e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n};
-      l_odd <= odd;
     end
 
   // outputs
@@ -194,7 +204,7 @@ module laucap_seq (
   assign st_odd   = e_st_odd & l_st_odd;
   assign pl_f     = e_pl_f & l_pl_f;
   assign pl_pm    = e_pl_pm & l_pl_pm;
-  assign gm_int   = (e_phi2 & l_phi2) | (e_phi3 & l_phi3);
+  assign gm_int   = l_gm2 | l_gm3;
   assign gm_sign  = r_gm_sign;
   assign int_cds  = e_int_cds;
   assign int_run  = l_int_run;
@@ -203,7 +213,8 @@ module laucap_seq (
   assign hold_a   = e_hold_a & l_hold_a;
   assign samp_b   = e_samp_b & l_samp_b;
   assign hold_b   = e_hold_b & l_hold_b;
-  assign f_odd    = l_odd;
+  // the F select moves at slot 0, while nothing on F is connected
+  assign f_odd    = odd;
   assign bank_f   = e_bank_f & l_bank_f;
   assign bank_a_p = e_bank_a_p & l_bank_a_p;
   assign bank_a_n = e_bank_a_n & l_bank_a_n;
@@ -211,7 +222,7 @@ module laucap_seq (
   assign bank_b_n = e_bank_b_n & l_bank_b_n;
   assign test_mode = r_test_mode;
   assign enable   = r_enable;
-  assign valid    = e_phi3 & l_phi3;
+  assign valid    = e_phi3 & l_phi3 & r_ready;
   assign test_done = 1'b0;
 
 endmodule

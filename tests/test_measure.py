@@ -112,8 +112,12 @@ def test_phase_margin_refuses_a_loop_that_never_crosses():
 
 # channel staircase
 
-def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0.2, 32), (-0.2, 14), (0.25, 14)),
-              run_sample=11, worst_first=False):
+STROBE = measure.CHANNEL_STROBE
+VDD = 3.3
+
+
+def staircase(gain=1.005, offset=0.5e-3, loop=0.9, chop=2e-3, cm=3e-3, steps=((0.25, 16), (0.2, 10), (-0.2, 10)),
+              run_sample=6, valid_sample=14, worst_first=False):
     """A synthetic channel run: Vo settles geometrically on each step, alternates by the chop residue."""
     vref = 0.9
     boundary0 = 1.40675e-6
@@ -126,6 +130,7 @@ def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0
     total = len(schedule) + 1
     t = np.arange(0, boundary0 + total * SAMPLE, dt)
     held = np.zeros(total + 1)
+    pair = np.zeros(total + 1)
     y = 0.0
     for k in range(1, total):
         x = schedule[k - 1]
@@ -135,6 +140,7 @@ def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0
                 target = vref * x
             y = y + loop * (target - y)
         held[k] = y + (chop if k % 2 else -chop)
+        pair[k] = y
     sample = np.floor((t - boundary0) / SAMPLE).astype(int)
     slot = ((t - boundary0) / SAMPLE - sample) * per_sample
     index = np.clip(sample, 0, total)
@@ -142,7 +148,7 @@ def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0
     # outside phi3 vo carries a kick that a read at the wrong edge would catch
     vo = np.where(slot < 430, vo + 20e-3, vo)
     vo = np.where(sample < 1, 0.0, vo)
-    valid = np.where((sample >= 1) & (slot >= 43 * 10), VDDL, 0.0)
+    phi3 = (sample >= 1) & (slot >= 43 * 10)
     dcc = np.array([schedule[i - 1] if 1 <= i <= len(schedule) else schedule[0] for i in index])
     # the dC/C label moves mid-phi1, as in the deck
     dcc_late = np.array([schedule[min(max(i - 1, 0), len(schedule) - 1)] for i in np.where(slot < 100, index - 1, index)])
@@ -150,50 +156,77 @@ def staircase(gain=1.005, offset=0.5e-3, loop=0.6, chop=2e-3, cm=3e-3, steps=((0
         "time": t,
         "v(vop)": 1.5 + cm + vo,
         "v(von)": 1.5 + cm - vo,
-        "v(valid)": valid,
+        STROBE: np.where(phi3, VDD, 0.0),
+        "v(valid)": np.where(phi3 & (sample >= valid_sample), VDDL, 0.0),
         "v(refp)": np.full_like(t, 2.4),
         "v(refn)": np.full_like(t, 0.6),
         "v(dcc)": dcc_late,
         "v(en)": np.where(t > en_time, VDDL, 0.0),
     }
-    return data, boundary0 + run_sample * SAMPLE, en_time
+    return data, en_time, pair
 
 
 def test_conversion_of_a_known_staircase():
-    data, run_start, en_time = staircase()
-    figures = measure.conversion(data, VDDL, en_time)
+    data, en_time, pair = staircase()
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
     assert figures["gain_error_pct"] == pytest.approx(0.5, abs=0.01)
     # worst step is +0.25: 0.005 * 0.9 * 0.25 + 0.5 mV
     assert figures["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
-    assert figures["loop_gain"] == pytest.approx(0.6, abs=0.01)
+    assert figures["loop_gain"] == pytest.approx(0.9, abs=0.01)
     assert figures["hold_cm_offset_mv"] == pytest.approx(3.0, abs=0.01)
-    # pairs of samples settle to 0.1 % of full scale after 8 updates of L = 0.6
-    first_settled = 1.40675e-6 + (11 + 8) * SAMPLE
+    # pairs settle to 0.1 % of full scale once 0.1^k * 226.6 mV, averaged with
+    # the sample before, is under 0.225 mV: the pair ending at sample 6 + 3
+    first_settled = 1.40675e-6 + (6 + 3 + 1) * SAMPLE
     assert figures["wakeup_us"] == pytest.approx((first_settled - en_time) * 1e6, abs=0.05)
+    # VALID rises in phi3 of sample 14
+    assert figures["valid_after_en_us"] == pytest.approx((1.40675e-6 + (14 + 430 / 640) * SAMPLE - en_time) * 1e6, abs=0.01)
+    assert figures["valid_error_mv"] == pytest.approx(abs((pair[14] + pair[13]) / 2 - (pair[16] + pair[15]) / 2) * 1e3, abs=1e-4)
+
+
+def test_conversion_reads_the_error_at_an_early_valid():
+    data, en_time, pair = staircase(loop=0.5, valid_sample=8)
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+    expected = abs((pair[8] + pair[7]) / 2 - (pair[16] + pair[15]) / 2) * 1e3
+    assert expected > 1
+    assert figures["valid_error_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_conversion_refuses_a_run_whose_valid_never_rises():
+    data, en_time, _ = staircase(valid_sample=99)
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
 
 
 def test_conversion_takes_the_worst_step_in_either_order():
-    data, _, en_time = staircase(worst_first=True)
+    data, en_time, _ = staircase(worst_first=True)
     # +0.25 is now exact, so the worst is +0.2: 0.005 * 0.9 * 0.2 + 0.5 mV
-    assert measure.conversion(data, VDDL, en_time)["reading_error_mv"] == pytest.approx(1.4, abs=0.01)
-    data, _, en_time = staircase(steps=((0.25, 32), (-0.2, 14), (0.2, 14)))
-    assert measure.conversion(data, VDDL, en_time)["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
+    assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["reading_error_mv"] == pytest.approx(1.4, abs=0.01)
+    data, en_time, _ = staircase(steps=((0.2, 16), (-0.2, 10), (0.25, 10)))
+    assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
 
 
 def test_conversion_sees_a_gain_below_one_as_an_error_too():
-    data, _, en_time = staircase(gain=0.99, offset=0.0)
-    assert measure.conversion(data, VDDL, en_time)["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    data, en_time, _ = staircase(gain=0.99, offset=0.0)
+    assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_conversion_estimates_an_underdamped_loop():
-    data, _, en_time = staircase(loop=1.4)
-    assert measure.conversion(data, VDDL, en_time)["loop_gain"] == pytest.approx(1.4, abs=0.01)
+def test_conversion_estimates_a_slow_and_an_underdamped_loop():
+    for loop in (0.45, 1.4):
+        data, en_time, _ = staircase(loop=loop, steps=((0.25, 30), (0.2, 30), (-0.2, 30)))
+        assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["loop_gain"] == pytest.approx(loop, abs=0.01)
 
 
 def test_conversion_refuses_a_run_without_both_signs():
-    data, _, en_time = staircase(steps=((0.2, 32), (0.25, 14)))
+    data, en_time, _ = staircase(steps=((0.2, 16), (0.25, 10)))
     with pytest.raises(MeasureError):
-        measure.conversion(data, VDDL, en_time)
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
+def test_conversion_refuses_a_run_without_its_strobe():
+    data, en_time, _ = staircase()
+    del data[STROBE]
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
 
 
 def test_channel_bench_fails_without_its_file(tmp_path, monkeypatch):
@@ -227,12 +260,12 @@ def offset_run(offset_per_sample, gain, step=1e-3):
         "time": t,
         "v(int_p)": 1.5 + diff / 2,
         "v(int_n)": 1.5 - diff / 2,
-        "v(valid)": np.where((slot >= 430) & (sample >= 1), VDDL, 0.0),
+        "v(pl_pm)": np.where((slot >= 430) & (sample >= 1), 3.3, 0.0),
         "v(step)": np.where(slot >= 210, applied, 0.0),
         "v(sum_p)": 1.5 + 2e-3 + diff * 1e-3,
         "v(sum_n)": 1.5 + 2e-3 - diff * 1e-3,
         "v(vcm)": np.full_like(t, 1.5),
-        "v(f_odd)": np.where((sample % 2 == 0) & (slot >= 10), 3.3, np.where((sample % 2 == 1) & (slot < 10), 3.3, 0.0)),
+        "v(f_odd)": np.where(sample % 2 == 0, 3.3, 0.0),
     }
 
 
