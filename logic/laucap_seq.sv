@@ -5,8 +5,9 @@
 // Every phase edge lies on a half-period slot of CLK (64 slots a sample).
 // A window that opens on an odd slot is the AND of a rising-edge register
 // (early copy) and a falling-edge register that repeats it half a period
-// later, so each output is a flop or the AND of two flops that never change
-// on the same edge, and no decode glitch reaches a level shifter.
+// later. Each output is a flop, the AND of two flops that never change on the
+// same edge, or the OR of two falling-edge flops that are never high together,
+// so no decode glitch reaches a level shifter.
 
 module laucap_seq (
   input  logic clk,
