@@ -21,6 +21,7 @@ xn_int_ramp int_ramp int_ramp 0 0 sg13_hv_nmos w=8u l=2u ng=2
 xn_hold_ramp hold_ramp hold_ramp 0 0 sg13_hv_nmos w=8u l=2u ng=2
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(en_edge) v(vdda_ramp) i(vsense_edge) i(vsense_ramp)

@@ -71,6 +71,7 @@ c_next_n next_n 0 1p
 x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run test_done valid laucap
 
 .control
+set num_threads=1
 * ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
 * the time points at every switch edge; the clocked logic needs no tighter
 set xtrtol=7

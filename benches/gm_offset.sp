@@ -40,8 +40,25 @@ vhold hold_src 0 pwl(0 0 50n 1.5)
 rhold_p hold_src vop 200
 rhold_n hold_src von 200
 
-x_control vdda 0 vddl clk rst_n en test_en test_sign test_run test_done valid
-+ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b f_odd f_odd_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b laucap_control
+* the sequencer, and the phase drivers of the blocks on this bench only
+x_sequencer clk rst_n en test_en test_sign test_run
++ l_az l_pm_f l_st_f l_st_even l_st_odd l_pl_f l_pl_pm l_gm_int l_gm_sign l_int_cds l_int_run l_int_rst
++ l_samp_a l_hold_a l_samp_b l_hold_b l_f_odd l_bank_f l_bank_a_p l_bank_a_n l_bank_b_p l_bank_b_n l_test_mode
++ l_enable l_valid l_test_done laucap_sequencer
+x_drive_az vdda 0 vddl l_az az az_b phase_driver
+x_drive_pm_f vdda 0 vddl l_pm_f pm_f pm_f_b phase_driver
+x_drive_st_f vdda 0 vddl l_st_f st_f st_f_b phase_driver
+x_drive_st_even vdda 0 vddl l_st_even st_even st_even_b phase_driver
+x_drive_st_odd vdda 0 vddl l_st_odd st_odd st_odd_b phase_driver
+x_drive_pl_f vdda 0 vddl l_pl_f pl_f pl_f_b phase_driver
+x_drive_pl_pm vdda 0 vddl l_pl_pm pl_pm pl_pm_b phase_driver
+x_drive_gm_int vdda 0 vddl l_gm_int gm_int gm_int_b phase_driver
+x_drive_gm_sign vdda 0 vddl l_gm_sign gm_sign gm_sign_b phase_driver
+x_drive_int_cds vdda 0 vddl l_int_cds int_cds int_cds_b phase_driver
+x_drive_int_run vdda 0 vddl l_int_run int_run int_run_b phase_driver
+x_drive_int_rst vdda 0 vddl l_int_rst int_rst int_rst_b phase_driver
+x_drive_f_odd vdda 0 vddl l_f_odd f_odd f_odd_b phase_driver
+x_drive_enable vdda 0 vddl l_enable enable enable_b phase_driver
 x_bias vdda 0 enable enable_b ib_gm ib_int ib_hold bias
 x_gm vdda 0 ib_gm enable enable_b vcm f pm sum_p sum_n az az_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b gm
 x_int vdda 0 ib_int enable enable_b vcm sum_p sum_n int_p int_n int_cds int_cds_b int_run int_run_b int_rst int_rst_b integrator
@@ -63,6 +80,7 @@ c_hold_p int_p 0 1p
 c_hold_n int_n 0 1p
 
 .control
+set num_threads=1
 * ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
 * the time points at every switch edge; the clocked logic needs no tighter
 set xtrtol=7

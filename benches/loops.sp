@@ -10,7 +10,6 @@ loops: loop gains of the integrator, the hold stage, their cmfb and the gm auto-
 .include ../analog/hold.sp
 .include ../analog/gm.sp
 
-.param vdiff=0 idiff=0 vcom=0 icom=0
 
 vdda vdda 0 {vdd}
 vcm_source vcm_source 0 1.5
@@ -45,12 +44,12 @@ xload_int_p op_int vcm vdda 0 high low low high hold_load
 xload_int_n on_int vcm vdda 0 high low low high hold_load
 cgm_int_p xp_int 0 0.2p
 cgm_int_n xn_int 0 0.2p
-vtian_p offset_p_int gate_p_int dc 0 ac {vdiff}
-vtian_n offset_n_int gate_n_int dc 0 ac {-vdiff}
-itian_p 0 offset_p_int dc 0 ac {idiff}
-itian_n 0 offset_n_int dc 0 ac {-idiff}
-vtian_cm cmfb_cap_int cmfb_gate_int dc 0 ac {vcom}
-itian_cm 0 cmfb_cap_int dc 0 ac {icom}
+vtian_p offset_p_int gate_p_int dc 0 ac 0
+vtian_n offset_n_int gate_n_int dc 0 ac 0
+itian_p 0 offset_p_int dc 0 ac 0
+itian_n 0 offset_n_int dc 0 ac 0
+vtian_cm cmfb_cap_int cmfb_gate_int dc 0 ac 0
+itian_cm 0 cmfb_cap_int dc 0 ac 0
 lgate_int_p gate_p_int op_int 1e15
 lgate_int_n gate_n_int on_int 1e15
 lsum_int_p xp_int vcm 1e15
@@ -67,8 +66,8 @@ lopen_p gate_p_open op_open 1e15
 lopen_n gate_n_open on_open 1e15
 copen_p gate_p_open drive_p 1
 copen_n gate_n_open drive_n 1
-vdrive_p drive_p 0 dc 0 ac {vdiff/2}
-vdrive_n drive_n 0 dc 0 ac {-vdiff/2}
+vdrive_p drive_p 0 dc 0 ac 0
+vdrive_n drive_n 0 dc 0 ac 0
 lsum_open_p xp_open vcm 1e15
 lsum_open_n xn_open vcm 1e15
 bcm_open cm_open 0 v=0.72+20*((v(op_open)+v(on_open))/2-v(vcm))
@@ -90,12 +89,12 @@ chold_lp h_lp 0 5p
 chold_ln h_ln 0 5p
 chold_gp h_op 0 0.2p
 chold_gn h_on 0 0.2p
-vinj_hold_p h_xpj h_xpa dc 0 ac {vdiff/2}
-vinj_hold_n h_xnj h_xna dc 0 ac {-vdiff/2}
+vinj_hold_p h_xpj h_xpa dc 0 ac 0
+vinj_hold_n h_xnj h_xna dc 0 ac 0
 vprobe_hold_p h_xpj h_xp dc 0
 vprobe_hold_n h_xnj h_xn dc 0
-iinj_hold_p 0 h_xpj dc 0 ac {idiff/2}
-iinj_hold_n 0 h_xnj dc 0 ac {-idiff/2}
+iinj_hold_p 0 h_xpj dc 0 ac 0
+iinj_hold_n 0 h_xnj dc 0 ac 0
 lhold_p h_op h_xna 1e15
 lhold_n h_on h_xpa 1e15
 bhold_cm h_cm 0 v=(v(h_op)+v(h_on))/2
@@ -120,10 +119,10 @@ rhold_xpb k_xpb 0 1e15
 rhold_xnb k_xnb 0 1e15
 vprobe_hold_cm_p k_oj_p k_op dc 0
 vprobe_hold_cm_n k_oj_n k_on dc 0
-vinj_hold_cm_p k_oj_p k_core_op dc 0 ac {vcom}
-vinj_hold_cm_n k_oj_n k_core_on dc 0 ac {vcom}
-iinj_hold_cm_p 0 k_oj_p dc 0 ac {icom}
-iinj_hold_cm_n 0 k_oj_n dc 0 ac {icom}
+vinj_hold_cm_p k_oj_p k_core_op dc 0 ac 0
+vinj_hold_cm_n k_oj_n k_core_on dc 0 ac 0
+iinj_hold_cm_p 0 k_oj_p dc 0 ac 0
+iinj_hold_cm_n 0 k_oj_n dc 0 ac 0
 lhold_k_p k_op k_xn 1e15
 lhold_k_n k_on k_xp 1e15
 bhold_k_cm k_cm 0 v=(v(k_op)+v(k_on))/2
@@ -136,8 +135,8 @@ rgm_f f_source g_f 1k
 vgm_f f_source 0 1.5
 cgm_pm g_pm 0 4.6p
 rgm_pm g_pm g_f 1T
-vinj_gm g_gate g_gate_return dc 0 ac {vdiff}
-iinj_gm 0 g_gate_return dc 0 ac {idiff}
+vinj_gm g_gate g_gate_return dc 0 ac 0
+iinj_gm 0 g_gate_return dc 0 ac 0
 
 * gm stage in phi3 into the integrator, common-mode loop opened at the load gates
 xgm_cm vdda 0 ib_gmcm en en_b vcm c_f c_pm c_xp c_xn 0 vdda 0 vdda vdda 0 vdda 0 vdda 0
@@ -146,8 +145,8 @@ rgmcm_f f_source c_f 1k
 cgmcm_pm c_pm 0 4.6p
 rgmcm_pm c_pm c_f 1T
 rgmcm_gate c_gate vcm 1T
-vinj_gmcm c_load_gate c_load dc 0 ac {vcom}
-iinj_gmcm 0 c_load dc 0 ac {icom}
+vinj_gmcm c_load_gate c_load dc 0 ac 0
+iinj_gmcm 0 c_load dc 0 ac 0
 xcint vdda 0 ib_cint en en_b vcm c_xp c_xn c_op c_on low high high low low high
 + c_gate_p c_gate_p c_gate_n c_gate_n c_cmfb c_cmfb integrator_core
 xload_cint_p c_op vcm vdda 0 high low low high hold_load
@@ -168,6 +167,7 @@ lsum_cint c_xp c_xn 1e15
 .nodeset v(g_gate)=1.5 v(c_gate)=1.5 v(c_xp)=1.5 v(c_xn)=1.5 v(c_op)=1.5 v(c_on)=1.5 v(c_cmfb)=0.72
 
 .control
+set num_threads=1
 op
 let dc_error = abs(v(h_xp) - v(h_on)) + abs(v(h_xn) - v(h_op)) + abs(v(h_s) - (v(h_op) + v(h_on))/2)
 if dc_error > 1e-4
@@ -177,8 +177,16 @@ end
 let gm_cm_error_mv = ((v(c_xp) + v(c_xn))/2 - v(vcm))*1e3
 print gm_cm_error_mv
 
-alterparam vdiff=1
-reset
+* the excitations are switched with alter rather than alterparam and reset,
+* so each ac starts from the operating point above; at typical a fresh one
+* needs gmin stepping and took over a minute
+alter @vtian_p[acmag]=1
+alter @vtian_n[acmag]=-1
+alter @vdrive_p[acmag]=0.5
+alter @vdrive_n[acmag]=-0.5
+alter @vinj_hold_p[acmag]=0.5
+alter @vinj_hold_n[acmag]=-0.5
+alter @vinj_gm[acmag]=1
 ac dec 20 10 1g
 let vx_int = v(offset_p_int)
 let vy_int = v(gate_p_int)
@@ -187,17 +195,32 @@ let vx_hold = v(h_xpa) - v(h_xna)
 let vy_hold = v(h_xp) - v(h_xn)
 let vx_gm = v(g_gate_return)
 let vy_gm = v(g_gate)
-alterparam vdiff=0
-alterparam idiff=1
-reset
+alter @vtian_p[acmag]=0
+alter @vtian_n[acmag]=0
+alter @vdrive_p[acmag]=0
+alter @vdrive_n[acmag]=0
+alter @vinj_hold_p[acmag]=0
+alter @vinj_hold_n[acmag]=0
+alter @vinj_gm[acmag]=0
+alter @itian_p[acmag]=1
+alter @itian_n[acmag]=-1
+alter @iinj_hold_p[acmag]=0.5
+alter @iinj_hold_n[acmag]=-0.5
+alter @iinj_gm[acmag]=1
 ac dec 20 10 1g
 let iy_int = i(vtian_p)
 let ix_hold = i(vinj_hold_p) - i(vinj_hold_n)
 let iy_hold = i(vprobe_hold_p) - i(vprobe_hold_n)
 let iy_gm = -i(vinj_gm)
-alterparam idiff=0
-alterparam vcom=1
-reset
+alter @itian_p[acmag]=0
+alter @itian_n[acmag]=0
+alter @iinj_hold_p[acmag]=0
+alter @iinj_hold_n[acmag]=0
+alter @iinj_gm[acmag]=0
+alter @vtian_cm[acmag]=1
+alter @vinj_hold_cm_p[acmag]=1
+alter @vinj_hold_cm_n[acmag]=1
+alter @vinj_gmcm[acmag]=1
 ac dec 20 10 1g
 let vx_int_cm = v(cmfb_cap_int)
 let vy_int_cm = v(cmfb_gate_int)
@@ -205,9 +228,14 @@ let vx_hold_cm = v(k_core_op) + v(k_core_on)
 let vy_hold_cm = v(k_op) + v(k_on)
 let vx_gm_cm = v(c_load)
 let vy_gm_cm = v(c_load_gate)
-alterparam vcom=0
-alterparam icom=1
-reset
+alter @vtian_cm[acmag]=0
+alter @vinj_hold_cm_p[acmag]=0
+alter @vinj_hold_cm_n[acmag]=0
+alter @vinj_gmcm[acmag]=0
+alter @itian_cm[acmag]=1
+alter @iinj_hold_cm_p[acmag]=1
+alter @iinj_hold_cm_n[acmag]=1
+alter @iinj_gmcm[acmag]=1
 ac dec 20 10 1g
 let iy_int_cm = i(vtian_cm)
 let ix_hold_cm = i(vinj_hold_cm_p) + i(vinj_hold_cm_n)

@@ -37,6 +37,7 @@ c_next_n von 0 1p
 x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run test_done valid laucap
 
 .control
+set num_threads=1
 save i(vdda)
 tran 2n 10u uic
 meas tran supply_current avg i(vdda) from=6u to=10u
