@@ -3,7 +3,7 @@ VVP     := $(BUILD)/logic/laucap_cosim.vvp
 PYTHON  ?= python3
 CONFIG  := signoff/laucap.toml
 
-.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current
+.PHONY: all channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient
 
 all: $(VVP)
 
@@ -13,6 +13,9 @@ $(VVP): logic/laucap_cosim.sv logic/laucap_seq.sv
 
 channel: all
 	signoff sim $(CONFIG) channel --corner typ
+
+noise:
+	signoff sim $(CONFIG) noise --corner slow -j 1
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +36,14 @@ run-plate-double: all
 # 100 nA of common-mode current into both summing nodes, 2 % of a 5 uA load
 run-gm-cm-current: all
 	signoff sim $(CONFIG) gm_offset --corner typ --samples 0 --at cm_current=100n
+
+# recorded noise runs, outside the sign-off configuration
+run-noise-devices:
+	signoff sim benches/noise_runs.toml noise_devices --corner slow -j 1
+	signoff sim benches/noise_runs.toml noise_devices --corner typ -j 1
+
+run-noise-transient: all
+	signoff sim benches/noise_runs.toml noise_transient --corner typ -j 1
 
 clean:
 	rm -rf $(BUILD)

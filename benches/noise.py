@@ -431,6 +431,30 @@ def estimate(found, temperature):
                               "gm_vo_us": gm_vo * 1e6, "r_pm_kohm": found["r_pm"] / 1e3}
 
 
+DEVICES = ["nmos_pm", "pmos_pm", "nmos_stator", "pmos_stator", "rppd"]
+
+
+def device_ratios(text, temperature):
+    """Noise density of each device over 4kTR of its own resistance, both squared."""
+    values = read_scalars(text, [f"r_{name}" for name in DEVICES] + [f"density_{name}" for name in DEVICES])
+    ratios = {}
+    for name in DEVICES:
+        resistance = values[f"r_{name}"]
+        if resistance <= 0:
+            raise MeasureError(f"{name} has a resistance of {resistance:g} ohm")
+        ratios[name] = values[f"density_{name}"] ** 2 / resistor_psd(resistance, temperature)
+    return ratios
+
+
+def devices():
+    folder = Path(environment("SIGNOFF_DIR"))
+    temperature = kelvin(float(environment("SIGNOFF_TEMP")))
+    ratios = device_ratios((folder / "run.log").read_text(), temperature)
+    for name, ratio in ratios.items():
+        print(f"thermal_ratio_{name} = {ratio:.4f}")
+    return 0 if all(0.9 < ratio < 1.1 for ratio in ratios.values()) else 1
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -439,6 +463,12 @@ def environment(name):
 
 
 def main():
+    if sys.argv[1:] == ["devices"]:
+        try:
+            return devices()
+        except (MeasureError, OSError, ValueError) as error:
+            print(f"error: noise devices: {error}", file=sys.stderr)
+            return 1
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
