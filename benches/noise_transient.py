@@ -95,16 +95,16 @@ def pair_windows(windows, signs, ends):
 
 # deck
 
-def deck(header, netlist, root, stop, injection_file):
+def deck(folder, header, netlist, root, stop):
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     control = (root / "analog/laucap_control.sp").read_text().replace("$ROOT", str(root))
-    (Path(injection_file).parent / "laucap_control.sp").write_text(control)
+    (folder / "laucap_control.sp").write_text(control)
     return f"""noise_transient: gm, integrator, hold and bridge in their loop, white noise in series with PM
 .include {header}
 .include {netlist}
 .include {stdcell}
 .include laucap_control.sp
-.include {injection_file}
+.include injection.sp
 
 vdda vdda 0 pwl(0 0 50n {{vdd}})
 vddl vddl 0 pwl(0 0 50n {{vddl}})
@@ -233,10 +233,9 @@ def main():
         target_rms = TARGET_UV_RTHZ * 1e-6 / math.sqrt(2 / noise.SAMPLE_RATE)
         amplitude = target_rms / (weight * unit_rms)
         values = values * amplitude
-        injection_file = folder / "injection.sp"
-        injection_file.write_text(pwl_line("vinj", "pm_gm", "pm", times, values))
+        (folder / "injection.sp").write_text(pwl_line("vinj", "pm_gm", "pm", times, values))
 
-        noise.run_deck(folder, "noise_transient", deck(header, netlist, root, stop, injection_file.name))
+        noise.run_deck(folder, "noise_transient", deck(folder, header, netlist, root, stop))
         found = analyse(folder, vdd, vddl)
     except (MeasureError, OSError, ValueError) as error:
         print(f"error: noise_transient: {error}", file=sys.stderr)

@@ -83,3 +83,27 @@ summing nodes in every sample (100 nA x 859 ns / 8 pF).
 | bias | `signoff sim signoff/laucap.toml bias --corner typ` (and slow, fast) | start_us 0.147 / 0.153 / 0.145 (after the enable edge; 0.045 / 0.057 / 0.031 after the supply ramp) |
 | powerdown-fast | `signoff sim signoff/laucap.toml powerdown --corner fast` | supply_current_ua 0.312 at 3.6 V, 125 C |
 | hold-miller-unit | the planted fault, loops at typical | hold 50.3 deg and its CMFB 26.2 deg, both below their limits |
+
+## Output noise estimate
+
+Each run below is an estimate from per-phase .noise on schematic netlists (see
+the noise page of the documentation). The bench takes about 7 s of one core.
+
+| Run | Command | output_uv_rthz | Gm | hold | PM kT/C | plate kT/C | L |
+|---|---|---|---|---|---|---|---|
+| noise-slow-125 | `signoff sim signoff/laucap.toml noise --corner slow --at temp=125 -j 1` | 0.697 | 0.274 | 0.629 | 0.122 | 0.014 | 0.476 |
+| noise-typ-125 | `signoff sim signoff/laucap.toml noise --corner typ -j 1` (the row sets 125 C) | 0.617 | 0.214 | 0.565 | 0.122 | 0.014 | 0.543 |
+| noise-typ-27 | `signoff sim signoff/laucap.toml noise --corner typ --at temp=27 -j 1` | 0.561 | 0.227 | 0.502 | 0.106 | 0.012 | 0.550 |
+
+Contributors are in uV/rtHz. The slow run read C_PM 4.34 pF without the plate
+and 4.40 pF with it, gm_vo 9.27 uS and a PM switch of 11.7 kohm. The hold stage's
+output noise is the largest term at every corner, about 1.6 times the 0.40 of
+the recomputation in the design review.
+
+| Run | Command | Figures |
+|---|---|---|
+| noise-devices | `make run-noise-devices` | density squared over 4kTR of the device's own resistance at 10 kHz, slow 125 C / typical 27 C: PM switch NMOS 1.018 / 1.012, PMOS 1.007 / 1.005, stator switch NMOS 1.017 / 1.012, PMOS 1.007 / 1.006, rppd 1.000 / 1.000 |
+
+The kit's fully-on sg13_hv switches and rppd make their thermal noise, so the
+estimate adds no switch noise of its own. At slow 125 C the PM switch read
+15.2 kohm (NMOS) and 33.1 kohm (PMOS), and the 8.5 um rppd 4.97 kohm.
