@@ -47,7 +47,7 @@ figures are in `doc/runs.md`.
 | Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 69.2 | 73.1 / 71.8 | 71.2 / 65.7 |
 | Gm auto-zero loop phase margin | at least 60 deg | 99.0 | 99.6 | 99.9 |
 | Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us |
-| Output noise, nonlinearity, model agreement, logic bench and flow | | not built yet | | |
+| Nonlinearity, model agreement, logic bench and flow | | not built yet | | |
 
 Beside the rows, the channel bench read Vo = 180.14, -180.11 and 225.12 mV at
 dC/C = +0.2, -0.2 and +0.25 at typical, L = 0.562 (0.461 slow, 0.676 fast;
@@ -56,7 +56,10 @@ the chop keeps out of Vo. The Gm stage's common-mode loop has 113.8 deg of
 phase margin at typical and held the summing nodes within 9.4 mV of VCM over
 the 20 seeds. Noise, the model, the sequencer's own bench and flow, the drawn
 Gm core, the datasheet and the tester procedure are later work and stand in
-`signoff/pending`.
+`signoff/pending`. The output noise bench is built but has not yet been through
+a sign-off run of CI. Its design runs (an estimate from per-phase .noise, 0.70
+uV/rtHz at the slow corner and 125 C) are in `doc/runs.md`, and the method in
+`doc/noise.md`.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -87,6 +90,17 @@ corner, printing Vo at each step and its figures (about 16 minutes of one
 core in the sign-off run of CI):
 
     make channel
+
+The output noise estimate at the slow corner and 125 C (a few seconds):
+
+    make noise
+
+The recorded noise runs, the kit's switch and rppd thermal noise and a seeded
+transient of the loop against the estimator's transfer to Vo (about 10 minutes
+of one core):
+
+    make run-noise-devices
+    make run-noise-transient
 
 The tests:
 
