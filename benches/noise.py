@@ -16,7 +16,7 @@ SAMPLE_RATE = CLOCK / 32
 BAND = (10.0, 1000.0)
 
 # integrating capacitor, a side
-CINT = 8e-12
+CINT = 5e-12
 
 # bench sensor at dC/C = 0
 C1 = 1e-12
@@ -24,11 +24,11 @@ C2 = 1e-12
 VMID = 1.5
 
 # phase edges in half-periods of CLK from the start of a sample
-# the gm output gate is open for 21 of the 22 half-periods of phi2 and phi3
+# the gm output gate is open for 20 of the 22 half-periods of phi2 and phi3
 PM_RELEASE = 19
-PHI2 = (21, 42)
+PHI2 = (21, 41)
 PLATE_RELEASE = 42
-PHI3 = (43, 64)
+PHI3 = (43, 63)
 READ = 64
 
 HOLD_RESISTANCE = 1e10

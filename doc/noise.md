@@ -23,7 +23,7 @@ and the Gm outputs end in DC sources at VCM, whose currents are sensed.
 
 gm_vo is the differential Gm output current per volt of Vo, from both
 references moving together in the phi3 deck. The loop gain is then
-L = gm_vo T / Cint, with T the 410.2 ns for which the Gm output gate is open in
+L = gm_vo T / Cint, with T the 390.6 ns for which the Gm output gate is open in
 each 429.7 ns phase.
 
 ## Contributors
