@@ -158,9 +158,7 @@ lgate_cint_n c_gate_n c_on 1e15
 * ties the summing nodes together at dc only, leaving their common mode to the gm loop
 lsum_cint c_xp c_xn 1e15
 
-* direct newton fails here at typical after 2000 iterations; gmin stepping
-* from the start finds the same point in a seventh of the time
-.option itl1=2000 itl6=2000 noopiter
+.option itl1=2000 itl6=2000
 .nodeset v(op_int)=1.5 v(on_int)=1.5 v(gate_p_int)=1.5 v(gate_n_int)=1.5 v(cmfb_gate_int)=0.72
 .nodeset v(op_open)=1.5 v(on_open)=1.5 v(cmfb_open)=0.72
 .nodeset v(h_op)=1.5 v(h_on)=1.5 v(h_xp)=1.5 v(h_xn)=1.5 v(h_xpa)=1.5 v(h_xna)=1.5 v(h_s)=1.5
