@@ -7,8 +7,8 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param tsample=1.25u
 * the first step from EN is full scale; the next ones land mid-phi1, while
 * S1, S2 and PM are all at F
-.param tstep1={tb + 16*tsample + 195n}
-.param tstep2={tb + 25*tsample + 195n}
+.param tstep1={tb + 13*tsample + 195n}
+.param tstep2={tb + 20*tsample + 195n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -78,7 +78,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 44.01u uic
+tran 10n 35.26u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

@@ -6,7 +6,7 @@ testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .param tb=1406.25n
 .param tsample=1.25u
 * TEST_SIGN changes at a boundary; the sequencer takes it at the next one
-.param tsign={tb + 15*tsample + 100n}
+.param tsign={tb + 12*tsample + 100n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -62,7 +62,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
-tran 10n 34.01u uic
+tran 10n 26.51u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

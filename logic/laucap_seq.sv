@@ -47,7 +47,7 @@ module laucap_seq (
   // the integrator is held in reset for RESET_SAMPLES from EN, and VALID
   // stays low for SETTLE_SAMPLES more while the loop settles
   localparam int RESET_SAMPLES = 4;
-  localparam int SETTLE_SAMPLES = 8;
+  localparam int SETTLE_SAMPLES = 6;
   localparam int WAKE_SAMPLES = RESET_SAMPLES + SETTLE_SAMPLES;
 
   // reset: asynchronous assert, synchronous release
