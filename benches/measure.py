@@ -288,19 +288,20 @@ def bench_gm_offset(folder):
     moves = np.diff(diff) * sign[1:]
     applied = step[1:]
     driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]
-    if len(driven_at) < 3 or driven_at[0] < 3:
+    if len(driven_at) < 3 or driven_at[0] < 2:
         raise MeasureError("too few samples with and without the step")
-    # the three samples before the step, and the step's samples but its first
-    quiet = moves[driven_at[0] - 3:driven_at[0]]
-    driven = moves[driven_at[1:]]
-    gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:]]))
+    # an even and an odd sample before the step, and the two after its first;
+    # a pair cancels any move that does not follow the chop, as Vo's pairs do
+    quiet = moves[driven_at[0] - 2:driven_at[0]]
+    driven = moves[driven_at[1:3]]
+    gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:3]]))
     if gain <= 0:
         raise MeasureError("the integrator moves against the applied step")
     # summing-node common mode at the end of phi3, from the last quiet samples to the last sample
     cm = (np.interp(at, t, column(data, "v(sum_p)")) + np.interp(at, t, column(data, "v(sum_n)"))) / 2
     cm = cm - np.interp(at, t, column(data, "v(vcm)"))
     return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain,
-            "summing_cm_mv": float(cm[-1]) * 1e3, "summing_cm_drift_mv": float(cm[-1] - cm[driven_at[0] - 3]) * 1e3}
+            "summing_cm_mv": float(cm[-1]) * 1e3, "summing_cm_drift_mv": float(cm[-1] - cm[driven_at[0] - 2]) * 1e3}
 
 
 def bench_loops(folder):

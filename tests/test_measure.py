@@ -243,7 +243,7 @@ def test_command_exits_non_zero_on_a_missing_run_folder(monkeypatch, capsys):
 
 # gm offset
 
-def offset_run(offset_per_sample, gain, step=1e-3):
+def offset_run(offset_per_sample, gain, step=1e-3, unchopped=0.0):
     per_sample = 640
     dt = SAMPLE / per_sample
     total = 24
@@ -254,7 +254,8 @@ def offset_run(offset_per_sample, gain, step=1e-3):
     # odd samples (from the first one on) integrate with the opposite sign
     sign = np.where(np.arange(total) % 2 == 0, -1.0, 1.0)
     moves = np.where(np.arange(total) >= 11, offset_per_sample, 0.0) + np.where(np.arange(total) >= 17, gain * step, 0.0)
-    level = np.cumsum(moves * sign)
+    # a move that keeps its sign whatever the chop, as a summing-node leak would
+    level = np.cumsum(moves * sign + np.where(np.arange(total) >= 11, unchopped, 0.0))
     diff = level[sample]
     return {
         "time": t,
@@ -291,8 +292,15 @@ def test_gm_offset_sees_a_drifting_summing_node(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     figures = measure.bench_gm_offset(str(tmp_path))
-    # 1 mV per us from the end of sample 13 to the end of sample 22, the last whole one
-    assert figures["summing_cm_drift_mv"] == pytest.approx(9 * 1.25, rel=0.02)
+    # 1 mV per us from the end of sample 14 to the end of sample 22, the last whole one
+    assert figures["summing_cm_drift_mv"] == pytest.approx(8 * 1.25, rel=0.02)
+
+
+def test_gm_offset_is_blind_to_a_move_that_ignores_the_chop(tmp_path, monkeypatch):
+    data = offset_run(1.35e-3, 2.7, unchopped=1e-3)
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert measure.bench_gm_offset(str(tmp_path))["offset_mv"] == pytest.approx(0.5, rel=0.02)
 
 
 def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
