@@ -1,5 +1,6 @@
 channel: the whole laucap channel converting the bench sensor from EN
 .include ../analog/laucap_control.sp
+.include ../analog/gm.sp
 .include ../analog/laucap.sp
 
 .param vcm_shift=0

@@ -1,5 +1,6 @@
 gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .include ../analog/laucap_control.sp
+.include ../analog/gm.sp
 
 .param tb=1406.25n
 .param tsample=1.25u

@@ -8,7 +8,7 @@ loops: loop gains of the integrator, the hold stage, their cmfb and the gm auto-
 
 .include ../analog/integrator.sp
 .include ../analog/hold.sp
-.include ../analog/gm.sp
+.include ../analog/gm_core.sp
 
 .param vdiff=0 idiff=0 vcom=0 icom=0
 

@@ -1,5 +1,6 @@
 powerdown: supply current with EN low and the clock running
 .include ../analog/laucap_control.sp
+.include ../analog/gm.sp
 .include ../analog/laucap.sp
 
 * supplies and references rise together in 50 ns and the run starts from zero

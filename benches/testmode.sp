@@ -1,5 +1,6 @@
 testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .include ../analog/laucap_control.sp
+.include ../analog/gm.sp
 .include ../analog/laucap.sp
 
 .param c_couple=20f
