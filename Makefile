@@ -2,10 +2,23 @@ BUILD   := build
 VVP     := $(BUILD)/logic/laucap_cosim.vvp
 PYTHON  ?= python3
 CONFIG  := signoff/laucap.toml
+GDS     := $(BUILD)/gds/gm_core.gds
 
-.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current
+# the kit's PCells need KLayout's Python module and the kit's KLayout tree
+PYTHON_EXE   ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: $(VVP)
+.PHONY: all layout layout-image channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current
+
+all: $(VVP) layout
+
+layout: $(GDS)
+
+$(GDS): layout/gm_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/gm_core.py $@
+
+layout-image: $(GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GDS) doc/gm_core.png
 
 $(VVP): logic/laucap_cosim.sv logic/laucap_seq.sv
 	mkdir -p $(dir $@)
@@ -19,6 +32,7 @@ test:
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/gm.toml
 
 # recorded runs of the design review, each at typical
 run-vcm-shift: all
