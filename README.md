@@ -31,7 +31,7 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 The figures below are from the sign-off run of CI on this tree (`bash
 .ci/run`, which runs `signoff run signoff/laucap.toml`). Every one comes from
 schematic netlists with estimated wire loads and bottom-plate parasitics,
-since the Gm core is not drawn yet. The design review's own runs and their
+taken before the Gm core was drawn. The design review's own runs and their
 figures are in `doc/runs.md`.
 
 | Row | Limit | Typical | Slow | Fast |
@@ -54,8 +54,8 @@ dC/C = +0.2, -0.2 and +0.25 at typical, L = 0.562 (0.461 slow, 0.676 fast;
 test mode 0.557, 0.459, 0.658), and a hold common-mode offset of 6.5 mV that
 the chop keeps out of Vo. The Gm stage's common-mode loop has 113.8 deg of
 phase margin at typical and held the summing nodes within 9.4 mV of VCM over
-the 20 seeds. Noise, the model, the sequencer's own bench and flow, the drawn
-Gm core, the datasheet and the tester procedure are later work and stand in
+the 20 seeds. Noise, the model, the sequencer's own bench and flow, the
+datasheet and the tester procedure are later work and stand in
 `signoff/pending`.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
@@ -64,12 +64,13 @@ Gm core, the datasheet and the tester procedure are later work and stand in
 
 | Path | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block: bias, gm, integrator, hold, bridge, testcap, level_shifter; `laucap_control.sp` (sequencer, buffers, level shifters) and `laucap.sp` (the channel) join them |
+| `analog/` | one SPICE subcircuit a block: bias, gm_core (the drawn leaf) and its wrapper gm, integrator, hold, bridge, testcap, level_shifter; `laucap_control.sp` (sequencer, buffers, level shifters) and `laucap.sp` (the channel) join them |
 | `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
 | `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the KLayout script that draws the Gm core from the kit's PCells |
+| `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | the design review table, the recorded runs and the notes on design failures |
+| `doc/` | the design review table, the recorded runs, the Gm core layout and the notes on design failures |
 
 ## Sign-off
 
@@ -91,5 +92,12 @@ core in the sign-off run of CI):
 The tests:
 
     make test
+
+The Gm core's layout (`build/gds/gm_core.gds`, which `make all` also makes)
+and its own sign-off, with DRC, LVS, extraction, its transconductance at three
+corners and the planted layout fault (about a minute):
+
+    make layout
+    signoff run signoff/gm.toml
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` what CI runs.
