@@ -202,19 +202,19 @@ rows = [
     Row(P, [load[c] for c in LOAD_ORDER]),
 ]
 
-# rows from the bottom, a tap strip between each two
+# rows from the bottom, a tie between each two
 ties = []
 y = 0.0
-well = {N: "p", P: "n"}
+tie_kind = {N: "p", P: "n"}
 for index, row in enumerate(rows):
     if index and row.kind != rows[index - 1].kind:
-        ties.append((well[rows[index - 1].kind], y))
+        ties.append((tie_kind[rows[index - 1].kind], y))
         y += TAP_HEIGHT + 3.0
-    ties.append((well[row.kind], y))
+    ties.append((tie_kind[row.kind], y))
     y += TAP_HEIGHT + row.gate_depth()
     row.draw(y)
     y += row.side_height() + 1.0
-ties.append((well[rows[-1].kind], y))
+ties.append((tie_kind[rows[-1].kind], y))
 right = max(row.right for row in rows)
 
 connections = {}
