@@ -16,6 +16,9 @@ LAYERS = {
 PORTS = ("vdda vss ib en en_b vcm f pm xp xn az az_b pf pf_b pp pp_b gi gi_b gsg gsg_b "
          "g_return g pcm_load pcm").split()
 
+TRUNK_ORDER = ("az az_b pf pf_b pp pp_b gi gi_b gsg gsg_b en en_b vdda ib cm_tail tail f pm pcm "
+               "xp steer1 d1 vcm d2 steer2 xn vss g_return plate g").split()
+
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3
@@ -229,9 +232,14 @@ for well, ty in ties:
 n_ties = [ty for well, ty in ties if well == "n"]
 box("nwell", -1.0, min(n_ties) - 1.0, right + 1.0, max(n_ties) + TAP_HEIGHT + 1.0)
 
-# trunks left of the rows; g and plate farthest out, next to the capacitor
+# trunks left of the rows, from the rows outwards. A control trunk beside a
+# steering node put the edge of one sign-select line on one side of the
+# output only, which the chop turned into input offset, so vdda shields the
+# controls from the signals, and each output net has the same kind of
+# neighbour as its partner.
 shared = [net for net, pieces in connections.items() if len(pieces) > 1 or net in ("g", "plate")]
-shared.sort(key=lambda net: (net in ("g", "plate"), net == "g"))
+assert set(shared) <= set(TRUNK_ORDER), set(shared) - set(TRUNK_ORDER)
+shared = [net for net in TRUNK_ORDER if net in shared]
 trunk_x = {net: -1.2 - TRACK_PITCH * i for i, net in enumerate(shared)}
 
 # offset capacitor: top plate out on TopMetal1, bottom plate out on Metal5
