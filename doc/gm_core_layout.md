@@ -7,7 +7,11 @@ along the vertical axis, so every channel carries current in the same
 direction. Each row has its gate tracks on Metal3 below it and its source and
 drain tracks on Metal3 above it, each terminal reaches its track by a straight
 Metal2 drop, and a net that spans rows runs on a vertical Metal4 trunk to the
-left of the rows. The offset capacitor lies left of the trunks, its top plate
+left of the rows. The trunks are in a fixed order from the rows outwards: the
+switch controls, VDDA, the signal nets, VSS, g_return, the plate and g, so
+that VDDA shields every signal from the control edges, and each output net
+(xp, steer1, d1) has the same kind of neighbour as its partner (xn, steer2,
+d2). The offset capacitor lies left of the trunks, its top plate
 brought out on TopMetal1 to the gate trunk and its bottom plate on Metal5 to
 the plate trunk.
 
