@@ -17,3 +17,9 @@ Fix: the trunks are placed in a fixed order, with every switch control next
 to the rows, VDDA between the controls and the signals, each output net
 (xp, steer1, d1 and their partners) beside the same kind of neighbour as its
 partner, and VSS, g_return, the plate and g outermost next to the capacitor.
+
+With the fixed order every control couples less than 0.1 fF to each steering
+node, the same to both, and `gm_offset` at typical with no mismatch gives
+0.040 mV on the extracted core (0.003 mV on the schematic). The integrator
+move per 1 mV of PM step rose from 1.90 mV to 2.36 mV, against 2.58 mV on the
+schematic.
