@@ -149,8 +149,12 @@ def loop_gain(values):
     return 1.0 - float(np.median(ratios))
 
 
-def conversion(data, vdd, vddl, run_start, strobe):
-    """Figures of a staircase run: settled Vo of each step against Vref dC/C."""
+def conversion(data, vdd, vddl, run_start, strobe, wake=True):
+    """Figures of a staircase run: settled Vo of each step against Vref dC/C.
+
+    With wake, the first step is the wake-up from EN, and the time to settle
+    and the first VALID are read on it too.
+    """
     s = samples(data, strobe, vdd / 2)
     vo_pair = pairs(s["vo"])
     t_pair = s["t"][1:]
@@ -181,6 +185,12 @@ def conversion(data, vdd, vddl, run_start, strobe):
     times = t_pair[window]
     single = s["vo"][1:][window]
     figures["loop_gain"] = loop_gain(single[times > run_start])
+    figures["hold_cm_offset_mv"] = float(np.mean(s["cm"][first["end"] - 1:first["end"] + 1])) * 1e3
+    for x in steps:
+        figures[f"vo_mv_at_{x['dcc']:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")] = x["vo"] * 1e3
+    if not wake:
+        return figures
+
     outside = np.nonzero(np.abs(errors) > WAKE_BAND)[0]
     if len(outside) and outside[-1] + 1 >= len(errors) - 1:
         raise MeasureError("first step not settled to 0.1 % of full scale")
@@ -198,10 +208,6 @@ def conversion(data, vdd, vddl, run_start, strobe):
         raise MeasureError("the first VALID falls outside the first step")
     figures["valid_after_en_us"] = (rises[0] - run_start) * 1e6
     figures["valid_error_mv"] = abs(float(vo_pair[marked[0]] - first["vo"])) * 1e3
-
-    figures["hold_cm_offset_mv"] = float(np.mean(s["cm"][first["end"] - 1:first["end"] + 1])) * 1e3
-    for x in steps:
-        figures[f"vo_mv_at_{x['dcc']:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")] = x["vo"] * 1e3
     return figures
 
 
@@ -253,7 +259,8 @@ def bench_channel(folder):
 
 def bench_testmode(folder):
     data, vddl, en = staircase_run(folder, "testmode.dat")
-    figures = conversion(data, parameter("vdd"), vddl, en, CHANNEL_STROBE)
+    # the wake-up row is the channel's; here the first step is a test setting
+    figures = conversion(data, parameter("vdd"), vddl, en, CHANNEL_STROBE, wake=False)
     return {key: figures[key] for key in ("gain_error_pct", "reading_error_mv", "loop_gain", "hold_cm_offset_mv")}
 
 

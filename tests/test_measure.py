@@ -191,6 +191,15 @@ def test_conversion_reads_the_error_at_an_early_valid():
     assert figures["valid_error_mv"] == pytest.approx(expected, rel=1e-3)
 
 
+def test_conversion_without_wake_needs_no_valid():
+    data, en_time, _ = staircase(valid_sample=99)
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE, wake=False)
+    assert "wakeup_us" not in figures and "valid_after_en_us" not in figures
+    assert figures["gain_error_pct"] == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
 def test_conversion_refuses_a_run_whose_valid_never_rises():
     data, en_time, _ = staircase(valid_sample=99)
     with pytest.raises(MeasureError):
