@@ -8,7 +8,7 @@ GDS     := $(BUILD)/gds/gm_core.gds
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout layout-image channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient
+.PHONY: all layout layout-image channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch
 
 all: $(VVP) layout
 
@@ -60,6 +60,10 @@ run-noise-devices:
 
 run-noise-transient: all
 	signoff sim benches/noise_runs.toml noise_transient --corner typ -j 1
+
+# three fixed seeds of the channel in each mode at typical, two runs at a time
+run-mismatch: all
+	signoff sim benches/mismatch_runs.toml channel testmode --corner typ -j 2
 
 clean:
 	rm -rf $(BUILD)
