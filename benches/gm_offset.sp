@@ -89,7 +89,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
-tran 10n 15.16u uic
+tran 10n 15.18u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
