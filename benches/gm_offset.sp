@@ -12,7 +12,7 @@ gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .param cm_current=0
 * one sample to settle from the reset and two quiet ones, then three with a
 * known pm step in phi2 and phi3
-.param tdrive={tb + 8*tsample}
+.param tdrive={tb + 6*tsample}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -89,7 +89,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
-tran 10n 15.18u uic
+tran 10n 12.68u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1

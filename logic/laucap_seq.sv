@@ -46,8 +46,8 @@ module laucap_seq (
 
   // the integrator is held in reset for RESET_SAMPLES from EN, and VALID
   // stays low for SETTLE_SAMPLES more while the loop settles
-  localparam int RESET_SAMPLES = 4;
-  localparam int SETTLE_SAMPLES = 6;
+  localparam int RESET_SAMPLES = 2;
+  localparam int SETTLE_SAMPLES = 7;
   localparam int WAKE_SAMPLES = RESET_SAMPLES + SETTLE_SAMPLES;
 
   // reset: asynchronous assert, synchronous release
