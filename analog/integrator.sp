@@ -56,10 +56,10 @@ xcmfb_preset cmfb_cap ib rst rst_b vdda vss integrator_switch          ; during 
 xcmfb_off cmfb_cap en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1         ; minimum size pull-down
 
 * integrating and offset capacitors
-xcint_a_p xp cint_p cap_cmim w=40.8u l=40.8u                           ; two 2.5 pF units, 5 pF a side sets L near 0.9 at typical
-xcint_b_p xp cint_p cap_cmim w=40.8u l=40.8u                           ; second 2.5 pF unit
-xcint_a_n xn cint_n cap_cmim w=40.8u l=40.8u                           ; as xcint_a_p
-xcint_b_n xn cint_n cap_cmim w=40.8u l=40.8u                           ; as xcint_a_p
+xcint_a_p xp cint_p cap_cmim w=38.7u l=38.7u                           ; two 2.25 pF units, 4.5 pF a side sets L near 1 at typical
+xcint_b_p xp cint_p cap_cmim w=38.7u l=38.7u                           ; second 2.25 pF unit
+xcint_a_n xn cint_n cap_cmim w=38.7u l=38.7u                           ; as xcint_a_p
+xcint_b_n xn cint_n cap_cmim w=38.7u l=38.7u                           ; as xcint_a_p
 xcoff_p xp offset_p cap_cmim w=36.5u l=36.5u                           ; 2 pF, 0.95 of the offset reaches the gate
 xcoff_n xn offset_n cap_cmim w=36.5u l=36.5u                           ; as xcoff_p
 
@@ -74,8 +74,8 @@ xconnect_n connect_n on i23 i23_b vdda vss integrator_switch wn=2u wp=4u ; as xc
 * while gm current flows the ota output trails the ramp by about i/gm; the
 * series resistor moves the output ahead by i*r, so the value the hold stage
 * takes at slot 64 matches the charge on cint
-xnull_p null_p connect_p vss rppd w=0.5u l=9.3u                        ; 4.9 kohm, with both switches near (1 + cl/cint)/gm
-xnull_n null_n connect_n vss rppd w=0.5u l=9.3u                        ; as xnull_p
+xnull_p null_p connect_p vss rppd w=0.5u l=9.5u                        ; 5 kohm, with both switches near (1 + cl/cint)/gm
+xnull_n null_n connect_n vss rppd w=0.5u l=9.5u                        ; as xnull_p
 
 * reset
 * the second series switch keeps the reset short across cint free of the gm
@@ -92,8 +92,8 @@ xforce_p op vcm rst rst_b vdda vss integrator_switch wn=2u wp=4u       ; outvote
 xforce_n on vcm rst rst_b vdda vss integrator_switch wn=2u wp=4u       ; as xforce_p
 
 * bottom plates and wiring
-xbottom_cint_p cint_p vss cparasitic c=30f                             ; 0.6 % of 5 pF
-xbottom_cint_n cint_n vss cparasitic c=30f                             ; as xbottom_cint_p
+xbottom_cint_p cint_p vss cparasitic c=27f                             ; 0.6 % of 4.5 pF
+xbottom_cint_n cint_n vss cparasitic c=27f                             ; as xbottom_cint_p
 xbottom_coff_p offset_p vss cparasitic c=12f                           ; 0.6 % of 2 pF
 xbottom_coff_n offset_n vss cparasitic c=12f                           ; as xbottom_coff_p
 xbottom_hold_p op vss cparasitic c=1.2f                                ; 0.6 % of 0.2 pF

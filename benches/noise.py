@@ -16,7 +16,7 @@ SAMPLE_RATE = CLOCK / 32
 BAND = (10.0, 1000.0)
 
 # integrating capacitor, a side
-CINT = 5e-12
+CINT = 4.5e-12
 
 # bench sensor at dC/C = 0
 C1 = 1e-12

@@ -180,14 +180,14 @@ module laucap_seq (
   // falling-edge copies, half a period later
   logic l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm;
   logic l_gm2, l_gm3, l_phi3, l_int_run, l_samp_a, l_hold_a, l_samp_b, l_hold_b;
-  logic l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n;
+  logic l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd;
 
   always_ff @(negedge clk or negedge rst_sync)
     if (!rst_sync) begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <= 7'b0110000;
       {l_gm2, l_gm3, l_phi3, l_int_run} <= 4'b0;
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= 4'b0;
-      {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n} <= 5'b0;
+      {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd} <= 6'b0;
     end else begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <=
         {e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm};
@@ -195,6 +195,7 @@ module laucap_seq (
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= {e_samp_a, e_hold_a, e_samp_b, e_hold_b};
       {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n} <=
         {e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n};
+      l_odd <= odd;
     end
 
   // outputs
@@ -214,8 +215,10 @@ module laucap_seq (
   assign hold_a   = e_hold_a & l_hold_a;
   assign samp_b   = e_samp_b & l_samp_b;
   assign hold_b   = e_hold_b & l_hold_b;
-  // the F select moves at slot 0, while nothing on F is connected
-  assign f_odd    = odd;
+  // the F select moves at slot 1 with the new hold pair; in the slot-0 gap
+  // the hold stage has no feedback pair, and a swap there upset its common
+  // mode at the slow corner
+  assign f_odd    = l_odd;
   assign bank_f   = e_bank_f & l_bank_f;
   assign bank_a_p = e_bank_a_p & l_bank_a_p;
   assign bank_a_n = e_bank_a_n & l_bank_a_n;
