@@ -42,31 +42,36 @@ x_buf_enable b_enable l_enable VDDL VSS sg13g2_buf_1
 x_buf_valid VALID l_valid VDDL VSS sg13g2_buf_1
 x_buf_test_done TEST_DONE l_test_done VDDL VSS sg13g2_buf_1
 
+* power-down state while vddl is absent
+* every shifter is held in it: pm_f and st_f high, so S1, S2 and PM stay tied
+* to F, and the others low, enable among them
+x_vddl_detector VDDA VSS VDDL vddl_off vddl_detector
+
 * level shifters
-x_ls_az VDDL VDDA VSS b_az az az_b level_shifter
-x_ls_pm_f VDDL VDDA VSS b_pm_f pm_f pm_f_b level_shifter
-x_ls_st_f VDDL VDDA VSS b_st_f st_f st_f_b level_shifter
-x_ls_st_even VDDL VDDA VSS b_st_even st_even st_even_b level_shifter
-x_ls_st_odd VDDL VDDA VSS b_st_odd st_odd st_odd_b level_shifter
-x_ls_pl_f VDDL VDDA VSS b_pl_f pl_f pl_f_b level_shifter
-x_ls_pl_pm VDDL VDDA VSS b_pl_pm pl_pm pl_pm_b level_shifter
-x_ls_gm_int VDDL VDDA VSS b_gm_int gm_int gm_int_b level_shifter
-x_ls_gm_sign VDDL VDDA VSS b_gm_sign gm_sign gm_sign_b level_shifter
-x_ls_int_cds VDDL VDDA VSS b_int_cds int_cds int_cds_b level_shifter
-x_ls_int_run VDDL VDDA VSS b_int_run int_run int_run_b level_shifter
-x_ls_int_rst VDDL VDDA VSS b_int_rst int_rst int_rst_b level_shifter
-x_ls_samp_a VDDL VDDA VSS b_samp_a samp_a samp_a_b level_shifter
-x_ls_hold_a VDDL VDDA VSS b_hold_a hold_a hold_a_b level_shifter
-x_ls_samp_b VDDL VDDA VSS b_samp_b samp_b samp_b_b level_shifter
-x_ls_hold_b VDDL VDDA VSS b_hold_b hold_b hold_b_b level_shifter
-x_ls_f_odd VDDL VDDA VSS b_f_odd f_odd f_odd_b level_shifter
-x_ls_bank_f VDDL VDDA VSS b_bank_f bank_f bank_f_b level_shifter
-x_ls_bank_a_p VDDL VDDA VSS b_bank_a_p bank_a_p bank_a_p_b level_shifter
-x_ls_bank_a_n VDDL VDDA VSS b_bank_a_n bank_a_n bank_a_n_b level_shifter
-x_ls_bank_b_p VDDL VDDA VSS b_bank_b_p bank_b_p bank_b_p_b level_shifter
-x_ls_bank_b_n VDDL VDDA VSS b_bank_b_n bank_b_n bank_b_n_b level_shifter
-x_ls_test_mode VDDL VDDA VSS b_test_mode test_mode test_mode_b level_shifter
-x_ls_enable VDDL VDDA VSS b_enable enable enable_b level_shifter
+x_ls_az VDDL VDDA VSS b_az az az_b vddl_off VSS level_shifter
+x_ls_pm_f VDDL VDDA VSS b_pm_f pm_f pm_f_b VSS vddl_off level_shifter
+x_ls_st_f VDDL VDDA VSS b_st_f st_f st_f_b VSS vddl_off level_shifter
+x_ls_st_even VDDL VDDA VSS b_st_even st_even st_even_b vddl_off VSS level_shifter
+x_ls_st_odd VDDL VDDA VSS b_st_odd st_odd st_odd_b vddl_off VSS level_shifter
+x_ls_pl_f VDDL VDDA VSS b_pl_f pl_f pl_f_b vddl_off VSS level_shifter
+x_ls_pl_pm VDDL VDDA VSS b_pl_pm pl_pm pl_pm_b vddl_off VSS level_shifter
+x_ls_gm_int VDDL VDDA VSS b_gm_int gm_int gm_int_b vddl_off VSS level_shifter
+x_ls_gm_sign VDDL VDDA VSS b_gm_sign gm_sign gm_sign_b vddl_off VSS level_shifter
+x_ls_int_cds VDDL VDDA VSS b_int_cds int_cds int_cds_b vddl_off VSS level_shifter
+x_ls_int_run VDDL VDDA VSS b_int_run int_run int_run_b vddl_off VSS level_shifter
+x_ls_int_rst VDDL VDDA VSS b_int_rst int_rst int_rst_b vddl_off VSS level_shifter
+x_ls_samp_a VDDL VDDA VSS b_samp_a samp_a samp_a_b vddl_off VSS level_shifter
+x_ls_hold_a VDDL VDDA VSS b_hold_a hold_a hold_a_b vddl_off VSS level_shifter
+x_ls_samp_b VDDL VDDA VSS b_samp_b samp_b samp_b_b vddl_off VSS level_shifter
+x_ls_hold_b VDDL VDDA VSS b_hold_b hold_b hold_b_b vddl_off VSS level_shifter
+x_ls_f_odd VDDL VDDA VSS b_f_odd f_odd f_odd_b vddl_off VSS level_shifter
+x_ls_bank_f VDDL VDDA VSS b_bank_f bank_f bank_f_b vddl_off VSS level_shifter
+x_ls_bank_a_p VDDL VDDA VSS b_bank_a_p bank_a_p bank_a_p_b vddl_off VSS level_shifter
+x_ls_bank_a_n VDDL VDDA VSS b_bank_a_n bank_a_n bank_a_n_b vddl_off VSS level_shifter
+x_ls_bank_b_p VDDL VDDA VSS b_bank_b_p bank_b_p bank_b_p_b vddl_off VSS level_shifter
+x_ls_bank_b_n VDDL VDDA VSS b_bank_b_n bank_b_n bank_b_n_b vddl_off VSS level_shifter
+x_ls_test_mode VDDL VDDA VSS b_test_mode test_mode test_mode_b vddl_off VSS level_shifter
+x_ls_enable VDDL VDDA VSS b_enable enable enable_b vddl_off VSS level_shifter
 
 * gate wiring of each control
 x_wire_az az VSS cparasitic c=10f
@@ -117,4 +122,5 @@ x_wire_test_mode test_mode VSS cparasitic c=10f
 x_wire_test_mode_b test_mode_b VSS cparasitic c=10f
 x_wire_enable enable VSS cparasitic c=10f
 x_wire_enable_b enable_b VSS cparasitic c=10f
+x_wire_vddl_off vddl_off VSS cparasitic c=40f
 .ends
