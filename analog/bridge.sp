@@ -19,8 +19,8 @@ xp_s2p s2 st_odd_b refp vdda sg13_hv_pmos w=4u l=0.4u ng=1
 xn_s2n s2 st_even refn vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * proof mass
-xn_pmf pm pm_f f vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; small, its charge lands on all of C_PM
-xp_pmf pm pm_f_b f vdda sg13_hv_pmos w=1.2u l=0.45u ng=1  ; channel charge cancels the nmos near 1.5 V
+xn_pmf pm pm_f f vss sg13_hv_nmos w=1u l=0.45u ng=1  ; settles the F swap into C_PM at ss, 3.0 V, 125 C; its charge lands on all of C_PM
+xp_pmf pm pm_f_b f vdda sg13_hv_pmos w=2.4u l=0.45u ng=1  ; channel charge cancels the nmos near 1.5 V
 
 * wiring
 xc_f  f  vss cparasitic c=30f
