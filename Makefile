@@ -3,7 +3,7 @@ VVP     := $(BUILD)/logic/laucap_cosim.vvp
 PYTHON  ?= python3
 CONFIG  := signoff/laucap.toml
 
-.PHONY: all channel test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current
+.PHONY: all channel test signoff clean crossings run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-supply-order
 
 all: $(VVP)
 
@@ -33,6 +33,14 @@ run-plate-double: all
 # 100 nA of common-mode current into both summing nodes, 2 % of a 5 uA load
 run-gm-cm-current: all
 	signoff sim $(CONFIG) gm_offset --corner typ --samples 0 --at cm_current=100n
+
+# VDDL rises 10 us after VDDA with EN low, at the fast corner
+run-supply-order: all
+	signoff sim $(CONFIG) powerdown --corner fast --at vddl_delay=10u
+
+# short benches at the crossings of the ranges, outside CI
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

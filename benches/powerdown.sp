@@ -2,11 +2,15 @@ powerdown: supply current with EN low and the clock running
 .include ../analog/laucap_control.sp
 .include ../analog/laucap.sp
 
+* vddl_delay holds VDDL at 0 V that long after VDDA, for the supply-order run
+.param vddl_delay=0
+.csparam vddl_delay={vddl_delay}
+
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
 * at the fast corner
 vdda vdda 0 pwl(0 0 50n {vdd})
-vddl vddl 0 pwl(0 0 50n {vddl})
+vddl vddl 0 pwl(0 0 {vddl_delay} 0 {vddl_delay + 50n} {vddl})
 vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
 vrefn refn_src 0 pwl(0 0 50n 0.6)
@@ -38,13 +42,22 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 
 .control
 save i(vdda)
-tran 2n 10u uic
-meas tran supply_current avg i(vdda) from=6u to=10u
+let start = vddl_delay + 6u
+let stop = vddl_delay + 10u
+tran 2n $&stop uic
+meas tran supply_current avg i(vdda) from=$&start to=$&stop
 if supply_current > 0
   echo "error: VDDA sinks current in power-down"
   quit 1
 end
 let supply_current_ua = -supply_current * 1e6
 print supply_current_ua
+
+* before VDDL rises
+if vddl_delay >= 8u
+  meas tran early_current avg i(vdda) from=6u to=$&vddl_delay
+  let early_current_ua = -early_current * 1e6
+  print early_current_ua
+end
 .endc
 .end
