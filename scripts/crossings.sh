@@ -7,12 +7,12 @@ config=crossings/laucap.toml
 out=build/crossings
 corners="ss_3v0_hot ff_3v0_hot ss_3v6_cold ff_3v6_cold sf fs tt_wcs tt_bcs"
 # run name, bench, and what --at sets
-jobs="gm_offset gm_offset -
-loops loops -
+jobs="level_shifter level_shifter -
+bias bias -
 powerdown powerdown -
 powerdown_vddl_absent powerdown vddl=0
-bias bias -
-level_shifter level_shifter -"
+loops loops -
+gm_offset gm_offset -"
 
 export config out
 rm -rf "$out"

@@ -64,10 +64,11 @@ Gm core, the datasheet and the tester procedure are later work and stand in
 
 | Path | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block: bias, gm, integrator, hold, bridge, testcap, level_shifter; `laucap_control.sp` (sequencer, buffers, level shifters) and `laucap.sp` (the channel) join them |
+| `analog/` | one SPICE subcircuit a block: bias, gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, buffers, VDDL detector, level shifters) and `laucap.sp` (the channel) join them |
 | `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
 | `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `crossings/` | a second configuration with the crossings of the supply, temperature and process ranges, run by `make crossings` and never by CI |
 | `tests/` | tests of the measurements, and the planted faults |
 | `doc/` | the design review table, the recorded runs and the notes on design failures |
 
@@ -93,3 +94,8 @@ The tests:
     make test
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` what CI runs.
+
+`make crossings` runs the short benches (level_shifter, bias, powerdown with
+and without VDDL, loops and gm_offset at its nominal) at eight crossings of the
+ranges beside the locked corners, two runs at a time, and prints their figures
+in a table. It takes about 40 minutes on two cores.
