@@ -135,3 +135,26 @@ covering test is part of later work, the table says so.
        both summing nodes and leaves them 3.7 mV from VCM with 0.07 mV of
        drift. The signoff configuration has no row for these figures, since a
        goal there can bound only a row's figure.
+   * - R12
+     - With VDDA up and VDDL at 0 V the level shifters' latches had no
+       pull-down, both outputs of each drifted to the same level, and the
+       channel drew 3194 uA from VDDA at the fast corner.
+     - major
+     - A VDDL detector on VDDA holds every level shifter in its power-down
+       state while VDDL is below about 0.7 to 0.95 V: enable and every phase
+       low except ``pm_f`` and ``st_f``, so S1, S2 and PM stay tied to F.
+     - Row ``powerdown_vddl_absent`` (0.058 uA at fast); ``powerdown`` at
+       fast 0.346 uA with the detector; ``make run-supply-order`` (0.058 uA
+       before VDDL rises, 0.346 uA after); ``level_shifter`` delay and skew
+       1.55 and 1.14 ns at the slow corner.
+   * - R16
+     - At dC/C = 0.25 the F swap of 450 mV did not settle through the PM
+       switch into C_PM at ss, 3.0 V, 125 C, and the channel read 0.156 %
+       gain error there.
+     - minor
+     - The PM switch is twice as wide (1 um NMOS, 2.4 um PMOS), with the
+       same ratio, so its resistance at the crossing fell from 10.4 to
+       5.2 kohm.
+     - ``channel`` at ss, 3.0 V, 125 C: 0.048 % gain error. At typical the
+       gain error rose from 0.069 to 0.145 % because the signal-dependent
+       charge of the wider switch lands on C_PM; this stays open.

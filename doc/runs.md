@@ -83,3 +83,23 @@ summing nodes in every sample (100 nA x 859 ns / 8 pF).
 | bias | `signoff sim signoff/laucap.toml bias --corner typ` (and slow, fast) | start_us 0.147 / 0.153 / 0.145 (after the enable edge; 0.045 / 0.057 / 0.031 after the supply ramp) |
 | powerdown-fast | `signoff sim signoff/laucap.toml powerdown --corner fast` | supply_current_ua 0.312 at 3.6 V, 125 C |
 | hold-miller-unit | the planted fault, loops at typical | hold 50.3 deg and its CMFB 26.2 deg, both below their limits |
+
+## Repairs after the review of the first cut
+
+Runs on the schematic netlists of this tree, each with `-j 1`. "Before" runs
+were made on the tree of the sign-off run of CI, before any of these repairs.
+
+| Run | Command | Figures |
+|---|---|---|
+| powerdown-vddl-absent, before | `signoff sim signoff/laucap.toml powerdown --corner fast --at vddl=0` | supply_current_ua 3194.2 |
+| powerdown-vddl-absent | the same, with the VDDL detector | supply_current_ua 0.0577 |
+| powerdown-fast | `signoff sim signoff/laucap.toml powerdown --corner fast` | supply_current_ua 0.346 (0.312 before the VDDL detector) |
+| supply-order | `make run-supply-order` (VDDL rises 10 us after VDDA, EN low, fast) | early_current_ua 0.0577 before VDDL rises, supply_current_ua 0.346 from 6 to 10 us after |
+| level-shifter-slow | `signoff sim crossings/laucap.toml level_shifter --corner ss_3v0_hot --at temp=-40` (the slow corner with VDDL at 1.08 V) | delay_ns 1.552, skew_ns 1.140 (1.524 and 1.116 without the force devices) |
+| channel-weak-crossing, before | `signoff sim signoff/laucap.toml channel --corner slow --at vdd=3.0 --at temp=125` | gain_error_pct 0.156, reading_error_mv 0.417, wakeup_us 28.75, L 0.440, hold CM offset 14.86 mV, Vo 179.86 / -179.58 / 224.64 mV |
+| channel-weak-crossing | the same, PM switch 1 / 2.4 um | gain_error_pct 0.048, reading_error_mv 0.191, wakeup_us 30.00, L 0.434, hold CM offset 14.87 mV, Vo 180.19 / -179.98 / 224.94 mV |
+| channel-typ | `signoff sim signoff/laucap.toml channel --corner typ`, PM switch 1 / 2.4 um | gain_error_pct 0.145, reading_error_mv 0.407, wakeup_us 26.26, power_mw 0.589, L 0.561, hold CM offset 6.56 mV, Vo 180.28 / -180.24 / 225.41 mV |
+
+The supply-order run also printed the combination with the row
+powerdown_vddl_absent (VDDL held at 0 V), 0.0575 uA. Each channel transient
+took 34 to 38 minutes of CPU time on this machine, which other runs shared.
