@@ -4,8 +4,8 @@
 xn_sense  low  vddl vss  vss  sg13_hv_nmos w=2u   l=1u ng=1
 
 * release when vddl falls
-* the stack holds the current with vddl valid to a few nA, and it pulls low up
-* again once vddl is gone
+* the long stack keeps the current with vddl valid to tens of nA at the fast
+* corner, and still pulls low up within a few us once vddl is gone
 xp_drop1  drop1 drop1 vdda  vdda sg13_hv_pmos w=0.3u l=12u ng=1
 xp_drop2  drop2 drop2 drop1 drop1 sg13_hv_pmos w=0.3u l=12u ng=1
 xp_release low  vddl  drop2 drop2 sg13_hv_pmos w=0.3u l=12u ng=1
