@@ -26,8 +26,8 @@ difference being the detector's stack. With VDDL rising 10 us after VDDA
 (`make run-supply-order`) the current was 0.058 uA before VDDL rose and
 0.346 uA after.
 
-In a block bench of the detector alone (a slow VDDL ramp, nine corners from
-ss at -40 C to ff at 125 C) vddl_off fell at VDDL = 0.69 to 0.95 V and rose
-again at about 0.45 to 0.65 V, and after a VDDL step to 0 V it rose within
-2.8 us. Between its threshold and 1.08 V the channel is held off only by
-EN.
+In a hand-run deck of the detector alone at nine corners from ss at -40 C
+to ff at 125 C, vddl_off fell at VDDL = 0.69 to 0.95 V on a slow VDDL ramp,
+and rose within 2.8 us of VDDL falling to 0 V. It drew 26 nA from VDDA at ff,
+3.6 V, 125 C with VDDL at 1.32 V. Between its threshold and 1.08 V the channel
+is held off only by EN.
