@@ -8,7 +8,7 @@ GDS     := $(BUILD)/gds/gm_core.gds
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout layout-image channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch
+.PHONY: all layout layout-image channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings run-supply-order
 
 all: $(VVP) layout
 
@@ -55,15 +55,23 @@ run-gm-cm-current: all
 
 # recorded noise runs, outside the sign-off configuration
 run-noise-devices:
-	signoff sim benches/noise_runs.toml noise_devices --corner slow -j 1
-	signoff sim benches/noise_runs.toml noise_devices --corner typ -j 1
+	signoff sim runs/noise.toml noise_devices --corner slow -j 1
+	signoff sim runs/noise.toml noise_devices --corner typ -j 1
 
 run-noise-transient: all
-	signoff sim benches/noise_runs.toml noise_transient --corner typ -j 1
+	signoff sim runs/noise.toml noise_transient --corner typ -j 1
 
 # three fixed seeds of the channel in each mode at typical, two runs at a time
 run-mismatch: all
-	signoff sim benches/mismatch_runs.toml channel testmode --corner typ -j 2
+	signoff sim runs/mismatch.toml channel testmode --corner typ -j 2
+
+# VDDL rises 10 us after VDDA with EN low, at the fast corner
+run-supply-order: all
+	signoff sim $(CONFIG) powerdown --corner fast --at vddl_delay=10u
+
+# short benches at the crossings of the ranges, outside CI
+crossings: all
+	scripts/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -9,31 +9,36 @@ x_sequencer CLK RST_N EN TEST_EN TEST_SIGN TEST_RUN
 x_buf_valid VALID l_valid VDDL VSS sg13g2_buf_1
 x_buf_test_done TEST_DONE l_test_done VDDL VSS sg13g2_buf_1
 
+* power-down state while vddl is absent
+* every shifter is held in it: pm_f and st_f high, so S1, S2 and PM stay tied
+* to F, and the others low, enable among them
+x_vddl_detector VDDA VSS VDDL vddl_off vddl_detector
+
 * phase drivers
-x_drive_az VDDA VSS VDDL l_az az az_b phase_driver
-x_drive_pm_f VDDA VSS VDDL l_pm_f pm_f pm_f_b phase_driver
-x_drive_st_f VDDA VSS VDDL l_st_f st_f st_f_b phase_driver
-x_drive_st_even VDDA VSS VDDL l_st_even st_even st_even_b phase_driver
-x_drive_st_odd VDDA VSS VDDL l_st_odd st_odd st_odd_b phase_driver
-x_drive_pl_f VDDA VSS VDDL l_pl_f pl_f pl_f_b phase_driver
-x_drive_pl_pm VDDA VSS VDDL l_pl_pm pl_pm pl_pm_b phase_driver
-x_drive_gm_int VDDA VSS VDDL l_gm_int gm_int gm_int_b phase_driver
-x_drive_gm_sign VDDA VSS VDDL l_gm_sign gm_sign gm_sign_b phase_driver
-x_drive_int_cds VDDA VSS VDDL l_int_cds int_cds int_cds_b phase_driver
-x_drive_int_run VDDA VSS VDDL l_int_run int_run int_run_b phase_driver
-x_drive_int_rst VDDA VSS VDDL l_int_rst int_rst int_rst_b phase_driver
-x_drive_samp_a VDDA VSS VDDL l_samp_a samp_a samp_a_b phase_driver
-x_drive_hold_a VDDA VSS VDDL l_hold_a hold_a hold_a_b phase_driver
-x_drive_samp_b VDDA VSS VDDL l_samp_b samp_b samp_b_b phase_driver
-x_drive_hold_b VDDA VSS VDDL l_hold_b hold_b hold_b_b phase_driver
-x_drive_f_odd VDDA VSS VDDL l_f_odd f_odd f_odd_b phase_driver
-x_drive_bank_f VDDA VSS VDDL l_bank_f bank_f bank_f_b phase_driver
-x_drive_bank_a_p VDDA VSS VDDL l_bank_a_p bank_a_p bank_a_p_b phase_driver
-x_drive_bank_a_n VDDA VSS VDDL l_bank_a_n bank_a_n bank_a_n_b phase_driver
-x_drive_bank_b_p VDDA VSS VDDL l_bank_b_p bank_b_p bank_b_p_b phase_driver
-x_drive_bank_b_n VDDA VSS VDDL l_bank_b_n bank_b_n bank_b_n_b phase_driver
-x_drive_test_mode VDDA VSS VDDL l_test_mode test_mode test_mode_b phase_driver
-x_drive_enable VDDA VSS VDDL l_enable enable enable_b phase_driver
+x_drive_az VDDA VSS VDDL l_az az az_b vddl_off VSS phase_driver
+x_drive_pm_f VDDA VSS VDDL l_pm_f pm_f pm_f_b VSS vddl_off phase_driver
+x_drive_st_f VDDA VSS VDDL l_st_f st_f st_f_b VSS vddl_off phase_driver
+x_drive_st_even VDDA VSS VDDL l_st_even st_even st_even_b vddl_off VSS phase_driver
+x_drive_st_odd VDDA VSS VDDL l_st_odd st_odd st_odd_b vddl_off VSS phase_driver
+x_drive_pl_f VDDA VSS VDDL l_pl_f pl_f pl_f_b vddl_off VSS phase_driver
+x_drive_pl_pm VDDA VSS VDDL l_pl_pm pl_pm pl_pm_b vddl_off VSS phase_driver
+x_drive_gm_int VDDA VSS VDDL l_gm_int gm_int gm_int_b vddl_off VSS phase_driver
+x_drive_gm_sign VDDA VSS VDDL l_gm_sign gm_sign gm_sign_b vddl_off VSS phase_driver
+x_drive_int_cds VDDA VSS VDDL l_int_cds int_cds int_cds_b vddl_off VSS phase_driver
+x_drive_int_run VDDA VSS VDDL l_int_run int_run int_run_b vddl_off VSS phase_driver
+x_drive_int_rst VDDA VSS VDDL l_int_rst int_rst int_rst_b vddl_off VSS phase_driver
+x_drive_samp_a VDDA VSS VDDL l_samp_a samp_a samp_a_b vddl_off VSS phase_driver
+x_drive_hold_a VDDA VSS VDDL l_hold_a hold_a hold_a_b vddl_off VSS phase_driver
+x_drive_samp_b VDDA VSS VDDL l_samp_b samp_b samp_b_b vddl_off VSS phase_driver
+x_drive_hold_b VDDA VSS VDDL l_hold_b hold_b hold_b_b vddl_off VSS phase_driver
+x_drive_f_odd VDDA VSS VDDL l_f_odd f_odd f_odd_b vddl_off VSS phase_driver
+x_drive_bank_f VDDA VSS VDDL l_bank_f bank_f bank_f_b vddl_off VSS phase_driver
+x_drive_bank_a_p VDDA VSS VDDL l_bank_a_p bank_a_p bank_a_p_b vddl_off VSS phase_driver
+x_drive_bank_a_n VDDA VSS VDDL l_bank_a_n bank_a_n bank_a_n_b vddl_off VSS phase_driver
+x_drive_bank_b_p VDDA VSS VDDL l_bank_b_p bank_b_p bank_b_p_b vddl_off VSS phase_driver
+x_drive_bank_b_n VDDA VSS VDDL l_bank_b_n bank_b_n bank_b_n_b vddl_off VSS phase_driver
+x_drive_test_mode VDDA VSS VDDL l_test_mode test_mode test_mode_b vddl_off VSS phase_driver
+x_drive_enable VDDA VSS VDDL l_enable enable enable_b vddl_off VSS phase_driver
 .ends
 
 .subckt laucap_sequencer CLK RST_N EN TEST_EN TEST_SIGN TEST_RUN
@@ -51,9 +56,9 @@ a_out [d_az d_pm_f d_st_f d_st_even d_st_odd d_pl_f d_pl_pm d_gm_int d_gm_sign d
 .model cell_in dac_bridge out_low=0 out_high={vddl} t_rise=500p t_fall=500p
 .ends
 
-.subckt phase_driver vdda vss vddl in out out_b
+.subckt phase_driver vdda vss vddl in out out_b force_low force_high
 x_buffer buffered in vddl vss sg13g2_buf_1
-x_shift vddl vdda vss buffered out out_b level_shifter
+x_shift vddl vdda vss buffered out out_b force_low force_high level_shifter
 
 * gate wiring
 x_wire out vss cparasitic c=10f

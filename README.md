@@ -72,6 +72,12 @@ uV/rtHz at the slow corner and 125 C) are in `doc/runs.md`, and the method in
 | `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
 | `layout/` | the KLayout script that draws the Gm core from the kit's PCells |
 | `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
+
+| `analog/` | one SPICE subcircuit a block: bias, gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, buffers, VDDL detector, level shifters) and `laucap.sp` (the channel) join them |
+| `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
+| `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `crossings/` | a second configuration with the crossings of the supply, temperature and process ranges, run by `make crossings` and never by CI |
 | `tests/` | tests of the measurements, and the planted faults |
 | `doc/` | the design review table, the recorded runs, the Gm core layout and the notes on design failures |
 
@@ -115,3 +121,8 @@ corners and the planted layout fault (about a minute):
     signoff run signoff/gm.toml
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` what CI runs.
+
+`make crossings` runs the short benches (level_shifter, bias, powerdown with
+and without VDDL, loops and gm_offset at its nominal) at eight crossings of the
+ranges beside the locked corners, two runs at a time, and prints their figures
+in a table. It takes about 40 minutes on two cores.
