@@ -104,6 +104,7 @@ def deck(folder, header, netlist, root, stop):
 .include {netlist}
 .include {stdcell}
 .include laucap_control.sp
+.include {root / "analog/gm.sp"}
 .include injection.sp
 
 vdda vdda 0 pwl(0 0 50n {{vdd}})
