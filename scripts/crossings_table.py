@@ -38,8 +38,10 @@ def figures(log):
 def main(folder):
     folder = Path(folder)
     table = {corner: {} for corner in CORNERS}
+    ran = set()
     for log in sorted(folder.glob("*.log")):
-        bench, corner = log.stem.split(".", 1)
+        run, corner = log.stem.split(".", 1)
+        ran.add((run.replace("_vddl_absent", "@vddl=0"), corner))
         for key, values in figures(log).items():
             table.setdefault(corner, {})[key] = values
     print("| Crossing | " + " | ".join(title for _, _, title in COLUMNS) + " |")
@@ -48,7 +50,10 @@ def main(folder):
         cells = []
         for key, name, _ in COLUMNS:
             value = table[corner].get(key, {}).get(name)
-            cells.append(f"{float(value):.4g}" if value is not None else "failed")
+            if value is not None:
+                cells.append(f"{float(value):.4g}")
+            else:
+                cells.append("failed" if (key, corner) in ran else "not run")
         print(f"| {corner} | " + " | ".join(cells) + " |")
 
 

@@ -103,3 +103,33 @@ were made on the tree of the sign-off run of CI, before any of these repairs.
 The supply-order run also printed the combination with the row
 powerdown_vddl_absent (VDDL held at 0 V), 0.0575 uA. Each channel transient
 took 34 to 38 minutes of CPU time on this machine, which other runs shared.
+
+## Crossings
+
+`make crossings` ran the short benches of `crossings/laucap.toml` at its eight
+crossings, each run with `signoff sim crossings/laucap.toml BENCH --corner
+CROSSING -j 1` in its own folder under `build/crossings`, two at a time. VDDL
+is 1.08 V at 3.0 V, 1.32 V at 3.6 V and 1.2 V at 3.3 V. With no sampled row
+in that configuration, gm_offset runs at the nominal models (seed 1, no
+mismatch draw). The run was stopped after 42 minutes of wall time (61 minutes
+of CPU), so loops at ss_3v0_hot and gm_offset at seven crossings have no
+figures.
+
+| Crossing | Shifter delay, ns | Shifter skew, ns | Bias start, us | Power-down, uA | VDDL absent, uA | Integrator PM, deg | Integrator CMFB PM, deg | Hold PM, deg | Hold CMFB PM, deg | Gm auto-zero PM, deg | Gm offset, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot (ss, 3.0 V, 125 C, wcs) | 2.027 | 1.502 | 0.179 | 0.229 | 0.0095 | stopped | stopped | stopped | stopped | stopped | 0.116 |
+| ff_3v0_hot (ff, 3.0 V, 125 C, bcs) | 1.449 | 1.134 | 0.151 | 0.271 | 0.0457 | 75.69 | 91.77 | 70.81 | 65.63 | 103.5 | not run |
+| ss_3v6_cold (ss, 3.6 V, -40 C, wcs) | 1.776 | 1.336 | 0.147 | 0.253 | 0.0046 | 77.92 | 90.80 | 73.78 | 72.38 | 96.38 | not run |
+| ff_3v6_cold (ff, 3.6 V, -40 C, bcs) | 1.043 | 0.801 | 0.123 | 0.265 | 0.0048 | 75.79 | 90.43 | 72.53 | 68.64 | 96.57 | not run |
+| sf (3.3 V, 27 C) | 1.589 | 1.209 | 0.147 | 0.246 | 0.0043 | 77.20 | 91.27 | 72.14 | 69.30 | 99.25 | not run |
+| fs (3.3 V, 27 C) | 1.294 | 0.945 | 0.147 | 0.233 | 0.0047 | 77.03 | 91.15 | 72.53 | 69.13 | 98.83 | not run |
+| tt_wcs (tt, 3.3 V, 27 C, wcs) | 1.426 | 1.058 | 0.159 | 0.244 | 0.0043 | 78.10 | 91.20 | 73.05 | 71.12 | 98.39 | not run |
+| tt_bcs (tt, 3.3 V, 27 C, bcs) | 1.385 | 1.031 | 0.135 | 0.232 | 0.0043 | 75.96 | 91.23 | 71.62 | 67.01 | 99.81 | not run |
+
+Every figure that was reached meets its locked row or budget: shifter delay
+and skew under 15 and 5 ns, bias start-up under 10 us, power-down under 2 uA
+with and without VDDL, phase margins over 60 deg (45 deg for a CMFB), and the
+nominal Gm offset under 0.5 mV. The loops bench at ss_3v0_hot found no
+operating point (gmin and source stepping failed, and the transient operating
+point was still running after 21 minutes of CPU), so its margins there are
+unknown.
