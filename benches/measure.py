@@ -329,7 +329,7 @@ def bench_loops(folder):
 
 
 BENCHES = {"channel": bench_channel, "testmode": bench_testmode, "bias": bench_bias,
-           "gm_offset": bench_gm_offset, "loops": bench_loops}
+           "gm_offset": bench_gm_offset}
 
 
 def main(argv):

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from benches import measure
+from benches import loops, measure
 from benches.measure import MeasureError
 
 SAMPLE = 1.25e-6
@@ -379,3 +379,46 @@ def test_loops_refuses_a_sweep_without_its_low_end(tmp_path):
     loops_file(tmp_path, 1e3)
     with pytest.raises(MeasureError):
         measure.bench_loops(str(tmp_path))
+
+
+# loops groups
+
+def group_table(frequency, names, value):
+    table = {"frequency": frequency}
+    for name in names:
+        table[name] = np.full_like(frequency, value)
+    return table
+
+
+def test_loop_groups_merge_onto_one_axis():
+    f = np.logspace(1, 9, 161)
+    tables = [group_table(f, ["re_int", "im_int", "re_int_cm", "im_int_cm", "re_open", "im_open"], 1.0),
+              group_table(f, ["re_hold", "im_hold", "re_hold_cm", "im_hold_cm"], 2.0),
+              group_table(f, ["re_gm", "im_gm", "re_gm_cm", "im_gm_cm"], 3.0)]
+    merged = loops.merge(tables)
+    assert merged["re_int"][0] == 1.0 and merged["im_hold_cm"][5] == 2.0 and merged["re_gm_cm"][-1] == 3.0
+
+
+def test_loop_groups_refuse_another_sweep():
+    f = np.logspace(1, 9, 161)
+    tables = [group_table(f, ["re_int", "im_int", "re_int_cm", "im_int_cm", "re_open", "im_open"], 1.0),
+              group_table(f * 1.01, ["re_hold", "im_hold", "re_hold_cm", "im_hold_cm"], 2.0),
+              group_table(f, ["re_gm", "im_gm", "re_gm_cm", "im_gm_cm"], 3.0)]
+    with pytest.raises(MeasureError):
+        loops.merge(tables)
+
+
+def test_loop_groups_refuse_a_missing_loop():
+    f = np.logspace(1, 9, 161)
+    tables = [group_table(f, ["re_int", "im_int", "re_int_cm", "im_int_cm", "re_open", "im_open"], 1.0),
+              group_table(f, ["re_hold", "im_hold", "re_hold_cm", "im_hold_cm"], 2.0),
+              group_table(f, ["re_gm", "im_gm"], 3.0)]
+    with pytest.raises(MeasureError):
+        loops.merge(tables)
+
+
+def test_loops_bench_fails_outside_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert loops.main() == 1
