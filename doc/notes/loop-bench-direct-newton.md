@@ -28,7 +28,8 @@ Newton's method. Each group alone converges at once: the hold fixtures in
 
 Fix: the bench is a command (`python3 -m benches.loops`) that runs the
 integrator, hold and Gm groups as three decks of their own and merges their
-loop gains on the shared sweep. The margins at typical, slow and fast agree
-with the single deck's to within 0.1 deg, except the CMFB loops of the hold
-stage and the Gm stage, which moved by up to 5 deg with the 4.5 pF Cint and
-the drawn core. The three corners took 16 s of CPU each.
+loop gains on the shared sweep. The hold stage's differential margin came out
+the same as the single deck's to the digit (72.331 deg at typical). The
+common-mode margins moved with the 4.5 pF Cint and the drawn core, which the
+Gm common-mode fixture carries (at fast 95.6 deg against 110.0 in the first
+cut). Each corner took under a minute of CPU, 16 s at ss, 3.0 V, 125 C.
