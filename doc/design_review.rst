@@ -78,26 +78,28 @@ covering test is part of later work, the table says so.
      - The wake-up budget summed to exactly 40 us, and to 41 to 43 us with
        the sample alignment and synchroniser.
      - major
-     - The 10-sample reset counts from the enabled sample boundary in
-       parallel with the bias start-up, and L stays above 0.4.
+     - The wake-up reset counts from the enabled sample boundary in
+       parallel with the bias start-up, and L stays above 0.4. The reset
+       was later cut from 10 samples to 2 (R19).
      - ``channel`` ``wakeup_us`` with EN rising 2 ns after a sample
-       boundary, so that it waits one whole sample: 26.2 us at typical and
-       30.0 us at the slow corner (sign-off run of CI).
+       boundary, so that it waits one whole sample, on a full-scale first
+       step since R17 (see R17 for the figures).
    * - R7
      - A reader latching on a VALID high in phi1 saw the 80 mV kick that the
        stators and the next stage draw from VOP.
      - minor
      - VALID is high during phi3 (slots 43 to 63) and the next stage samples
        then.
-     - ``channel`` reads Vo 1 ns before VALID falls, with the 1 pF a side of
-       the next stage switched by VALID.
+     - ``channel`` reads Vo 1 ns before the plate-to-PM phase (the phi3
+       window that VALID repeats once the output has settled, R13) ends, with
+       the 1 pF a side of the next stage switched by VALID.
    * - R8
      - With no restoring force (sensor absent, or CLK stopped in phi2 or
        phi3) F drifts to a rail and the stators leave the drive range; right
        after EN the stators stepped against an unpowered F.
      - minor
-     - During the 10-sample wake-up reset S1, S2 and PM stay at F and the
-       integrator is held at zero. The datasheet states the drift and EN low
+     - During the wake-up reset (now two samples, R19) S1, S2 and PM stay at
+       F and the integrator is held at zero. The datasheet states the drift and EN low
        as the remedy.
      - The recorded run with the sensor removed for 2 ms comes with the
        datasheet, later work.
@@ -147,6 +149,38 @@ covering test is part of later work, the table says so.
        fast 0.346 uA with the detector; ``make run-supply-order`` (0.058 uA
        before VDDL rises, 0.346 uA after); ``level_shifter`` delay and skew
        1.55 and 1.14 ns at the slow corner.
+   * - R13
+     - VALID pulsed in every phi3 from the first active sample, through the
+       integrator reset and the settling after it, so a next stage took about
+       22 samples that were up to 225 mV wrong after each wake-up.
+     - major
+     - VALID is gated by a sample count: low through the two-sample reset
+       and the seven samples after it, which the slow corner needs to settle
+       to 0.1 % of full scale.
+     - ``channel`` prints ``valid_after_en_us`` and ``valid_error_mv``, the
+       error of Vo at the first VALID against its settled value: 13.34 us
+       and 0.11 / 0.19 / 0.10 mV at typical, slow and fast (channel runs of
+       the final tree in the recorded runs; the full scale's 0.1 % is
+       0.225 mV).
+   * - R14
+     - The F select changed at slot 1 with the new hold pair, and gm_sign on
+       the edge on which the output gate opened.
+     - minor
+     - The Gm output gate is open for slots 21 to 41 and 43 to 63, and
+       gm_sign changes at slot 42 with the gate open on both sides. The F
+       select was moved into the slot-0 gap, which upset the hold stage at
+       the slow corner (2.71 mV of reading error), because neither hold pair
+       is in feedback there; it moves at slot 1 again, where the brief
+       current between VOP and VON ends within phi1.
+     - ``channel`` and ``testmode`` rows at every corner; the slot-0 run is
+       in the notes on design failures.
+   * - R15
+     - gm_sign toggled twice a sample while the channel was disabled, most
+       of the 0.312 uA of power-down current at fast.
+     - minor
+     - gm_sign is gated by the enable like every other phase.
+     - ``powerdown`` at fast: 0.081 uA, with the VDDL detector's 26 nA in
+       it (recorded runs).
    * - R16
      - At dC/C = 0.25 the F swap of 450 mV did not settle through the PM
        switch into C_PM at ss, 3.0 V, 125 C, and the channel read 0.156 %
@@ -158,3 +192,25 @@ covering test is part of later work, the table says so.
      - ``channel`` at ss, 3.0 V, 125 C: 0.048 % gain error. At typical the
        gain error rose from 0.069 to 0.145 % because the signal-dependent
        charge of the wider switch lands on C_PM; this stays open.
+   * - R17
+     - The channel's first step after EN was dC/C = 0.2, so the wake-up
+       figure came from a partial step; the logic's power was missing from
+       the power row.
+     - minor
+     - The first step after EN is the full scale, dC/C = 0.25. The logic's
+       power comes with the flow of the next step.
+     - ``channel`` ``wakeup_us`` at every corner (11.3 / 13.8 / 12.5 us at
+       typical, slow and fast in the recorded runs). The power row's logic
+       share is later work and stands in the pending list with the flow.
+   * - R19
+     - CI took 263 minutes of CPU, past what a 2-core machine finishes in the
+       120 minutes a CI run may take.
+     - major
+     - The wake-up reset is two samples (the bias starts in 0.15 us and the
+       loop settles after it anyway); Cint is 4.5 pF a side, which puts L
+       near 1 at typical and 0.75 at slow, so a step settles in seven
+       samples; the staircases hold 13, 7 and 7 samples; gm_offset reads an
+       even and an odd sample on each side of its step and carries only the
+       phase drivers of its blocks; the loops bench runs three small decks
+       in place of one that needed gmin stepping.
+     - The CPU and wall time of a whole CI run are in the recorded runs.
