@@ -67,19 +67,15 @@ uV/rtHz at the slow corner and 125 C) are in `doc/runs.md`, and the method in
 
 | Path | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block: bias, gm_core (the drawn leaf) and its wrapper gm, integrator, hold, bridge, testcap, level_shifter; `laucap_control.sp` (sequencer, buffers, level shifters) and `laucap.sp` (the channel) join them |
+| `analog/` | one SPICE subcircuit a block: bias, gm_core (the drawn leaf) and its wrapper gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, VDDL detector and one phase driver, a buffer and a level shifter, a control) and `laucap.sp` (the channel) join them |
 | `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
-| `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
 | `layout/` | the KLayout script that draws the Gm core from the kit's PCells |
+| `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, and the noise estimator |
 | `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
-
-| `analog/` | one SPICE subcircuit a block: bias, gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, buffers, VDDL detector, level shifters) and `laucap.sp` (the channel) join them |
-| `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
-| `benches/` | the ngspice decks of every transistor row, and `measure.py`, which reads their data files |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `crossings/` | a second configuration with the crossings of the supply, temperature and process ranges, run by `make crossings` and never by CI |
-| `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | the design review table, the recorded runs, the Gm core layout and the notes on design failures |
+| `runs/` | configurations of the recorded runs that CI does not make: the crossings of the ranges, the mismatch runs of the whole channel and the noise checks |
+| `scripts/` | the plate-double and crossing runs, and the plots |
+| `tests/` | tests of the measurements and the noise estimator, their input cases, and the planted faults |
+| `doc/` | the design review table, the recorded runs, the noise estimate, the Gm core layout and the notes on design failures |
 
 ## Sign-off
 
@@ -93,25 +89,18 @@ listed in `signoff/pending` with its reason.
 ## Use
 
 The main job, the whole channel converting the bench sensor at the typical
-corner, printing Vo at each step and its figures (about 16 minutes of one
-core in the sign-off run of CI):
+corner from EN, printing Vo at each step and its figures (about 20 minutes of
+one core):
 
     make channel
 
-The output noise estimate at the slow corner and 125 C (a few seconds):
-
-    make noise
-
-The recorded noise runs, the kit's switch and rppd thermal noise and a seeded
-transient of the loop against the estimator's transfer to Vo (about 10 minutes
-of one core):
-
-    make run-noise-devices
-    make run-noise-transient
-
-The tests:
+The tests, which install numpy and pytest first where they are missing:
 
     make test
+
+The output noise estimate at the slow corner and 125 C (seconds):
+
+    make noise
 
 The Gm core's layout (`build/gds/gm_core.gds`, which `make all` also makes)
 and its own sign-off, with DRC, LVS, extraction, its transconductance at three
@@ -120,9 +109,15 @@ corners and the planted layout fault (about a minute):
     make layout
     signoff run signoff/gm.toml
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` what CI runs.
+`make signoff` runs the channel's sign-off, and `bash .ci/run` what CI runs.
 
-`make crossings` runs the short benches (level_shifter, bias, powerdown with
-and without VDDL, loops and gm_offset at its nominal) at eight crossings of the
-ranges beside the locked corners, two runs at a time, and prints their figures
-in a table. It takes about 40 minutes on two cores.
+Recorded runs, which CI does not make (their figures are in `doc/runs.md`):
+
+| Target | Run |
+|---|---|
+| `make crossings` | the short benches (level_shifter, bias, powerdown with and without VDDL, loops, gm_offset at its nominal) at eight crossings of the ranges beside the locked corners; `JOBS=N` runs N at a time |
+| `make run-mismatch` | the channel and test mode at typical with three fixed seeds each |
+| `make run-supply-order` | power-down with VDDL rising 10 us after VDDA |
+| `make run-noise-devices` | the thermal noise of the kit's switches and rppd in .noise |
+| `make run-noise-transient` | a seeded noise transient of the loop against the estimator's transfer to Vo |
+| `make run-vcm-shift`, `make run-testmode-uncoupled`, `make run-plate-double`, `make run-gm-cm-current` | the design review's runs of R3, R4, R1 and R11 |
