@@ -69,11 +69,16 @@ def readings(data, vddl):
 
 
 def fit_loop(vo, error):
-    """Fit Vo[k+1] - Vo[k] = a e[k] - L Vo[k] + c; return the gain of e to Vo in band (a/L) and L."""
+    """Fit Vo[k+1] - Vo[k] = a e[k] - L Vo[k] + c + d (-1)^k; return a/L, the gain of e to Vo in band, and L.
+
+    A single sample carries the hold stage's common-mode offset with the sign
+    of the chop, which d takes up.
+    """
     if len(vo) != len(error) + 1 or len(error) < 6:
         raise MeasureError("too few samples to fit the loop")
     step = np.diff(vo)
-    matrix = np.column_stack([error, -vo[:-1], np.ones(len(error))])
+    chop = (-1.0) ** np.arange(len(error))
+    matrix = np.column_stack([error, -vo[:-1], np.ones(len(error)), chop])
     coefficients = np.linalg.lstsq(matrix, step, rcond=None)[0]
     a, loop_gain = coefficients[:2]
     residual = step - matrix @ coefficients

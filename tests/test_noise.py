@@ -215,3 +215,17 @@ def test_fit_recovers_the_gain_of_a_first_order_loop():
     assert fitted_loop == pytest.approx(loop_gain, rel=1e-6)
     with pytest.raises(MeasureError):
         noise_transient.fit_loop(np.array(vo[:5]), error[:4])
+
+
+def test_fit_takes_out_the_chop_of_single_samples():
+    # the loop settles each sample's reading to its own parity's offset
+    rng = np.random.default_rng(4)
+    error = rng.standard_normal(30) * 1e-3
+    gain, loop_gain, offset = 1.3, 0.9, 6e-3
+    state = [0.0]
+    for value in error:
+        state.append(state[-1] + loop_gain * (gain * value - state[-1]))
+    vo = np.array(state) + offset * (-1.0) ** np.arange(len(state))
+    fitted, fitted_loop, _ = noise_transient.fit_loop(vo, error)
+    assert fitted == pytest.approx(gain, rel=0.02)
+    assert fitted_loop == pytest.approx(loop_gain, rel=0.02)
