@@ -61,7 +61,16 @@ def main():
         tables = []
         extras = {}
         for group in GROUPS:
-            log = run_deck(folder, f"loops_{group}", deck(group, header, netlist))
+            text = deck(group, header, netlist)
+            try:
+                log = run_deck(folder, f"loops_{group}", text)
+            except MeasureError as error:
+                # the starting guesses that most corners need sent ngspice to
+                # nan at tt with wcs passives; the group gets one more try without
+                print(f"loops_{group}: {error}; tried again without its nodesets")
+                free = "\n".join(line for line in text.splitlines() if not line.startswith(".nodeset"))
+                log = run_deck(folder, f"loops_{group}_free", free.replace(f"loops_{group}.dat", f"loops_{group}_free.dat") + "\n")
+                (folder / f"loops_{group}_free.dat").replace(folder / f"loops_{group}.dat")
             for name, value in re.findall(r"^(gm_cm_error_mv) = (\S+)", log, re.M):
                 extras[name] = float(value)
             tables.append(measure.load(folder / f"loops_{group}.dat"))

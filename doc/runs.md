@@ -1,15 +1,21 @@
 # Recorded runs
 
-Each run below was made with `signoff sim` (one bench, one corner, schematic
-netlists) or with the make target named, and its figures are copied from what
-it printed. Runs marked "PMOS 1.2 um" were made before the plate switches of
-the Gm stage were narrowed to their final 0.6 um PMOS, and runs marked "10
-samples" before the staircase steps were lengthened from 10 to 14 samples;
-their gain and reading errors still hold some settling, up to 0.9 mV at the
-slow corner. The sign-off run of CI repeats every row on the final tree; its
-figures are in the first table and in the README.
+Each run below was made with `signoff sim` (one bench, one corner) or with the
+make target named, and its figures are copied from what it printed. The
+channel's benches simulate the Gm core as extracted from its layout wherever
+a run says "extracted core", and the schematic elsewhere.
 
-## Sign-off run of CI on the final tree
+<<NEW>>
+
+## Earlier runs
+
+The runs in this section were made on earlier trees, most of them on the
+first cut (schematic netlists, Cint 8 pF, a 10-sample reset, steps of 14
+samples) and some on the branches that added the noise estimate, the
+repairs and the crossings. They are kept as the record of those trees; the
+runs of the present tree are above.
+
+### Sign-off run of CI on the first cut
 
 | Bench | Corner | Figures |
 |---|---|---|
@@ -26,7 +32,7 @@ figures are in the first table and in the README.
 The whole CI run took 27 min 53 s on 8 cores; each channel transient about
 16 minutes of one core.
 
-## Design review runs on the final tree
+### Design review runs on the first cut
 
 | Run | Command | Figures | Against the sign-off run |
 |---|---|---|---|
@@ -34,7 +40,7 @@ The whole CI run took 27 min 53 s on 8 cores; each channel transient about
 | testmode-uncoupled | `make run-testmode-uncoupled` | gain_error_pct 0.053, L 0.561 | 0.030 % with the 20 fF couplings: 0.022 % apart, inside 0.05 % |
 | plate-double | `make run-plate-double` | offset_mv 0.0196 as drawn, 0.0183 with the plate switches doubled | shift 0.0014 mV, inside 0.1 mV |
 
-## Channel, normal mode, during design
+### Channel, normal mode, during design
 
 | Run | Command | gain_error_pct | reading_error_mv | wakeup_us | power_mw | L | hold CM offset, mV | Vo at +0.2 / -0.2 / +0.25, mV |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +54,7 @@ and reading_error_mv by 0.039 mV (channel-typ against vcm-shift). One channel tr
 44 s of CPU time on one thread at typical (the first whole run, `time signoff
 sim`), against the 6 minutes of the plan's simulation budget (see the notes).
 
-## Channel, test mode by pins, during design
+### Channel, test mode by pins, during design
 
 | Run | Command | gain_error_pct | reading_error_mv | L | hold CM offset, mV |
 |---|---|---|---|---|---|
@@ -61,7 +67,7 @@ In these runs the test-mode gain error with and without the 20 fF from each
 stator to PM differed by 0.013 %. testmode-typ was made while the benches
 still started from an operating point rather than the 50 ns supply ramp.
 
-## Gm stage offset and common mode
+### Gm stage offset and common mode
 
 | Run | Command | Figures |
 |---|---|---|
@@ -73,7 +79,7 @@ still started from an operating point rather than the 50 ns supply ramp.
 Without the Gm stage's common-mode loop, 100 nA would add 10.7 mV to both
 summing nodes in every sample (100 nA x 859 ns / 8 pF).
 
-## Loops, bias and power-down
+### Loops, bias and power-down
 
 | Run | Command | Figures |
 |---|---|---|
@@ -84,7 +90,7 @@ summing nodes in every sample (100 nA x 859 ns / 8 pF).
 | powerdown-fast | `signoff sim signoff/laucap.toml powerdown --corner fast` | supply_current_ua 0.312 at 3.6 V, 125 C |
 | hold-miller-unit | the planted fault, loops at typical | hold 50.3 deg and its CMFB 26.2 deg, both below their limits |
 
-## Output noise estimate
+### Output noise estimate
 
 Each run below is an estimate from per-phase .noise on schematic netlists (see
 the noise page of the documentation). The bench takes about 7 s of one core.
@@ -108,7 +114,7 @@ The kit's fully-on sg13_hv switches and rppd make their thermal noise, so the
 estimate adds no switch noise of its own. At slow 125 C the PM switch read
 15.2 kohm (NMOS) and 33.1 kohm (PMOS), and the 8.5 um rppd 4.97 kohm.
 
-## Repairs after the review of the first cut
+### Repairs after the review of the first cut
 
 Runs on the schematic netlists of this tree, each with `-j 1`. "Before" runs
 were made on the tree of the sign-off run of CI, before any of these repairs.
@@ -128,7 +134,7 @@ The supply-order run also printed the combination with the row
 powerdown_vddl_absent (VDDL held at 0 V), 0.0575 uA. Each channel transient
 took 34 to 38 minutes of CPU time on this machine, which other runs shared.
 
-## Crossings
+### Crossings on the repairs branch
 
 `make crossings` ran the short benches of `crossings/laucap.toml` at its eight
 crossings, each run with `signoff sim crossings/laucap.toml BENCH --corner
