@@ -28,10 +28,10 @@ covering test is part of later work, the table says so.
      - ``gm_offset`` with 4.6 pF on PM, worst of 20 seeds at typical; the
        plate switch at twice its width (``make run-plate-double``, which
        first failed with a 0.183 mV shift and led to the 0.6 um PMOS of the
-       plate switches, after which the shift was 0.0014 mV); channel
-       ``gain_error_pct`` at every corner. The
-       plate's row in the noise estimate comes with the noise bench, which
-       is later work.
+       plate switches, after which the shift was 0.0014 mV; on the present
+       tree, with the drawn core's schematic, 0.051 against 0.124 mV, a
+       shift of 0.073 mV); channel ``gain_error_pct`` at every corner; the
+       plate's kT/C in the noise estimate (0.016 uV/rtHz at slow, 125 C).
    * - R2
      - In test mode at the fast corner, an rhigh bias resistor and the smaller
        C_PM without a sensor raised L to 1.95, close to a limit cycle.
@@ -53,8 +53,10 @@ covering test is part of later work, the table says so.
        Accelerometer", Section III.A).
      - ``channel`` prints ``hold_cm_offset_mv`` beside ``reading_error_mv``;
        ``make run-vcm-shift`` moves VCM 10 mV off the reference midpoint and
-       must move ``reading_error_mv`` by less than 0.2 mV: on the final tree
-       it moved by 0.167 mV while the common-mode offset moved by 9.95 mV.
+       must move ``reading_error_mv`` by less than 0.2 mV: on the first cut
+       it moved by 0.167 mV while the common-mode offset moved by 9.95 mV,
+       and on the present tree by 0.031 mV (0.534 to 0.565 mV) while the
+       common-mode offset moved by 9.9 mV.
    * - R4
      - Stator pad and bond-wire coupling to PM added to the 1 pF of test banks
        while the stators kept stepping in test mode: 1 % of gain for 10 fF.
@@ -64,7 +66,8 @@ covering test is part of later work, the table says so.
      - ``testmode`` carries 20 fF from each stator to PM;
        ``make run-testmode-uncoupled`` repeats it without them, and
        ``gain_error_pct`` must agree within 0.05 %: 0.030 % against 0.053 %
-       on the final tree.
+       on the first cut. On the present tree they read 0.315 % against
+       0.192 %, 0.12 % apart, which stands open in the pending list.
    * - R5
      - The frozen-phase noise decks had floating nodes and left out the
        second boxcar window, the plate, the hold's common mode and the hold
@@ -146,9 +149,10 @@ covering test is part of later work, the table says so.
        state while VDDL is below about 0.7 to 0.95 V: enable and every phase
        low except ``pm_f`` and ``st_f``, so S1, S2 and PM stay tied to F.
      - Row ``powerdown_vddl_absent`` (0.058 uA at fast); ``powerdown`` at
-       fast 0.346 uA with the detector; ``make run-supply-order`` (0.058 uA
-       before VDDL rises, 0.346 uA after); ``level_shifter`` delay and skew
-       1.55 and 1.14 ns at the slow corner.
+       fast 0.081 uA with the detector and a static gm_sign (R15);
+       ``make run-supply-order`` (0.058 uA before VDDL rises, 0.081 uA
+       after); ``level_shifter`` delay and skew 1.55 and 1.14 ns at the slow
+       corner, and at most 2.03 and 1.50 ns at the crossings.
    * - R13
      - VALID pulsed in every phi3 from the first active sample, through the
        integrator reset and the settling after it, so a next stage took about
@@ -160,8 +164,9 @@ covering test is part of later work, the table says so.
      - ``channel`` prints ``valid_after_en_us`` and ``valid_error_mv``, the
        error of Vo at the first VALID against its settled value: 13.34 us
        and 0.11 / 0.19 / 0.10 mV at typical, slow and fast (channel runs of
-       the final tree in the recorded runs; the full scale's 0.1 % is
-       0.225 mV).
+       the present tree in the recorded runs; the full scale's 0.1 % is
+       0.225 mV). At ss, 3.0 V, 125 C it reads 0.385 mV, which stands open
+       in the pending list.
    * - R14
      - The F select changed at slot 1 with the new hold pair, and gm_sign on
        the edge on which the output gate opened.
@@ -189,9 +194,11 @@ covering test is part of later work, the table says so.
      - The PM switch is twice as wide (1 um NMOS, 2.4 um PMOS), with the
        same ratio, so its resistance at the crossing fell from 10.4 to
        5.2 kohm.
-     - ``channel`` at ss, 3.0 V, 125 C: 0.048 % gain error. At typical the
-       gain error rose from 0.069 to 0.145 % because the signal-dependent
-       charge of the wider switch lands on C_PM; this stays open.
+     - ``channel`` at ss, 3.0 V, 125 C: 0.048 % gain error against 0.156 %
+       on the first cut's timing. At typical the gain error rose from 0.069
+       to 0.145 % because the signal-dependent charge of the wider switch
+       lands on C_PM. On the present tree the crossing reads 0.287 % and
+       typical 0.176 %, both far inside 1 %.
    * - R17
      - The channel's first step after EN was dC/C = 0.2, so the wake-up
        figure came from a partial step; the logic's power was missing from

@@ -5,7 +5,91 @@ make target named, and its figures are copied from what it printed. The
 channel's benches simulate the Gm core as extracted from its layout wherever
 a run says "extracted core", and the schematic elsewhere.
 
-<<NEW>>
+## Runs of the present tree
+
+The present tree has the drawn Gm core, Cint 4.5 pF a side, a two-sample
+wake-up reset with VALID seven samples after it, the Gm output gate open for
+slots 21 to 41 and 43 to 63, the F select at slot 1, the VDDL detector and the
+PM switch at 1 / 2.4 um. The runs below were made on it, each with `-j 1` per
+run and often beside other runs; channel transients took 19 to 25 minutes of
+one core that way.
+
+### Channel rows, extracted core
+
+| Run | Command | Figures |
+|---|---|---|
+| channel-typ | `signoff sim signoff/laucap.toml channel --corner typ` | gain_error_pct 0.176, reading_error_mv 0.534, wakeup_us 11.25, valid_after_en_us 13.34, valid_error_mv 0.111, power_mw 0.590, L 0.61, hold CM offset 5.57 mV, Vo 225.53 / 180.27 / -180.35 mV at +0.25 / +0.2 / -0.2 |
+| channel-slow | the same at `--corner slow` | gain_error_pct 0.226, reading_error_mv 0.885, wakeup_us 13.76, valid_error_mv 0.190, power_mw 0.401, L 0.71, hold CM offset 8.25 mV |
+| channel-fast | the same at `--corner fast` | gain_error_pct 0.326, reading_error_mv 0.611, wakeup_us 12.50, valid_error_mv 0.099, power_mw 0.931, L 1.08, hold CM offset 9.97 mV |
+| channel-weak-crossing | `signoff sim signoff/laucap.toml channel --corner slow --at vdd=3.0 --at temp=125` | gain_error_pct 0.287, reading_error_mv 1.237, wakeup_us 15.00, valid_error_mv 0.385, power_mw 0.572, L 0.69, hold CM offset 36.3 mV, Vo 226.25 / 180.91 / -180.13 mV |
+| testmode-typ | `signoff sim signoff/laucap.toml testmode --corner typ` | gain_error_pct 0.315, reading_error_mv 0.759, L 0.74, hold CM offset 5.83 mV |
+| testmode-uncoupled | `make run-testmode-uncoupled` | gain_error_pct 0.192, reading_error_mv 0.402, L 0.90, hold CM offset 5.82 mV |
+
+L is the median ratio of successive single-sample errors in the first step
+and moves by 0.2 to 0.4 from run to run with the hold stage's common-mode
+wander, so it is only a guide. At the weak crossing the first VALID comes
+0.385 mV (0.17 % of full scale) from the settled Vo, outside the 0.1 % that
+VALID is meant to mark. The test-mode pair is 0.12 % apart, outside the
+0.05 % that R4 asks of it; the first cut had them 0.022 % apart.
+
+### Short benches, extracted core
+
+| Run | Command | Figures |
+|---|---|---|
+| loops | `signoff sim signoff/laucap.toml loops --corner typ,slow,fast` | integrator 77.3 / 78.0 / 76.3 deg, its CMFB 91.2 / 91.5 / 91.2; hold 72.3 / 73.1 / 71.2, its CMFB 68.4 / 70.7 / 65.6; Gm auto-zero 98.2 / 98.8 / 98.7; Gm common mode 99.0 / 101.0 / 95.6; integrator dc gain 91.6 / 91.5 / 91.1 dB |
+| gm-offset | `signoff sim signoff/laucap.toml gm_offset --corner typ,fast --samples 0` | offset_mv 0.044 / 0.022 at nominal models, gain_per_sample 4.25 / 4.81 |
+| powerdown | `signoff sim signoff/laucap.toml powerdown --corner typ,fast` | supply_current_ua 0.0087 / 0.081; with VDDL at 0: 0.0047 / 0.058 |
+| supply-order | `make run-supply-order` | 0.058 uA before VDDL rises, 0.081 uA from 6 to 10 us after |
+| gm-cm-current | `make run-gm-cm-current` | summing-node CM 5.44 mV from VCM with 100 nA in each, drift -1.0 mV over the two quiet samples; offset_mv 0.020 |
+| noise-slow-125 | `make noise` | output_uv_rthz 0.790: Gm 0.250, hold 0.739, PM kT/C 0.122, plate kT/C 0.016; C_PM 4.36 pF, PM switch 6.42 kohm |
+
+### Seeded noise transient
+
+`make run-noise-transient` (28 minutes of one core) injected seeded white PWL
+noise of 5.93 mV rms in series with PM and read 25 samples of Vo. Its first
+analysis fitted Vo[k+1] - Vo[k] = a e[k] - L Vo[k] + c and gave a transfer
+ratio of 0.635 with L = 1.84, because a single sample carries the hold
+stage's common-mode offset with the sign of the chop. With that term in the
+fit (`python3 -m benches.noise_transient analyse FOLDER 3.3 1.2` on the same
+run folder) the ratio of the transistors' transfer to the estimator's was
+0.997, inside 20 %, with L = 0.913 against the estimator's 0.890 and a
+residual of 114 uV.
+
+### Mismatch, three seeds at typical
+
+`make run-mismatch`, run as `signoff sim runs/mismatch.toml channel testmode
+--corner typ -j 5`, extracted core:
+
+| Seed | Channel gain_error_pct | reading_error_mv | hold CM offset, mV | valid_error_mv | Test gain_error_pct | reading_error_mv | hold CM offset, mV |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.157 | 0.467 | 12.64 | 0.098 | 0.171 | 0.353 | 12.95 |
+| 2 | 0.187 | 0.660 | 2.04 | 0.124 | 0.342 | 0.734 | 2.30 |
+| 3 | 0.063 | 0.505 | 14.92 | 0.137 | 0.046 | 0.100 | 15.17 |
+
+### Crossings
+
+`JOBS=2 make crossings` ran the short benches of `runs/crossings.toml` at its
+eight crossings, each in its own folder under `build/crossings`; gm_offset
+runs there at the nominal models. VDDL is 1.08 V at 3.0 V, 1.32 V at 3.6 V and
+1.2 V at 3.3 V.
+
+| Crossing | shifter delay, ns | shifter skew, ns | bias start, us | power-down, uA | VDDL absent, uA | integrator PM, deg | integrator CMFB PM, deg | hold PM, deg | hold CMFB PM, deg | Gm auto-zero PM, deg | Gm offset, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot | 2.027 | 1.502 | 0.179 | 0.01379 | 0.009723 | 78.61 | 92.62 | 72.23 | 68.96 | 103.6 | 0.07803 |
+| ff_3v0_hot | 1.449 | 1.134 | 0.151 | 0.05552 | 0.04586 | 76.02 | 91.75 | 70.81 | 65.44 | 101.8 | 0.1444 |
+| ss_3v6_cold | 1.776 | 1.336 | 0.147 | 0.006227 | 0.004903 | 77.97 | 90.79 | 73.79 | 71.08 | 95.96 | 0.1071 |
+| ff_3v6_cold | 1.043 | 0.8005 | 0.123 | 0.01456 | 0.005194 | 75.86 | 90.42 | 72.53 | 67.86 | 96.01 | 0.0346 |
+| sf | 1.589 | 1.209 | 0.147 | 0.0105 | 0.004646 | 77.36 | 91.26 | 72.14 | 68.48 | 98.33 | 0.08842 |
+| fs | 1.294 | 0.9448 | 0.147 | 0.007373 | 0.005084 | 77.19 | 91.14 | 72.53 | 68.33 | 97.97 | 0.004498 |
+| tt_wcs | 1.426 | 1.058 | 0.159 | 0.008706 | 0.004675 | 78.23 | 91.2 | 73.05 | 70.07 | 97.7 | 0.02881 |
+| tt_bcs | 1.385 | 1.031 | 0.135 | 0.008711 | 0.00468 | 76.19 | 91.21 | 71.62 | 66.63 | 98.68 | 0.0412 |
+
+Every figure meets its locked row or budget. The loops bench at tt_wcs first
+found no operating point for its hold group (the starting guesses sent ngspice
+to nan after 9 minutes); the bench now tries such a group once more without
+them, and `signoff sim runs/crossings.toml loops --corner tt_wcs` gave the
+margins in its row.
+
 
 ## Earlier runs
 
