@@ -33,3 +33,9 @@ the same as the single deck's to the digit (72.331 deg at typical). The
 common-mode margins moved with the 4.5 pF Cint and the drawn core, which the
 Gm common-mode fixture carries (at fast 95.6 deg against 110.0 in the first
 cut). Each corner took under a minute of CPU, 16 s at ss, 3.0 V, 125 C.
+
+At the crossing tt with wcs passives the hold group then failed on its own:
+its starting guesses (.nodeset) sent the first iteration to nan, and ngspice
+gave up after 9 minutes. Without them it converged within two minutes there,
+but at typical it ran over 5 minutes, so the guesses stay and the bench tries
+a failed group once more without them.
