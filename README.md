@@ -28,38 +28,48 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 
 ## Results
 
-The figures below are from the sign-off run of CI on this tree (`bash
-.ci/run`, which runs `signoff run signoff/laucap.toml`). Every one comes from
-schematic netlists with estimated wire loads and bottom-plate parasitics,
-taken before the Gm core was drawn. The design review's own runs and their
-figures are in `doc/runs.md`.
+The figures below are from one run of `bash .ci/run` in a clean clone of this
+tree (commit 553d80b, with the shared documents beside it, an empty HOME and
+CI=true), which runs `signoff run` on `signoff/gm.toml` and
+`signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
+from its layout, with the other blocks as schematics with estimated wire
+loads; signoff's table calls such a mixed netlist "the schematic". The noise
+row is an estimate from per-phase .noise. The recorded runs beside CI are in
+`doc/runs.md`.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Gain error, normal mode | at most 1 % | 0.069 % | 0.043 % | 0.063 % |
-| Gain error, test mode by pins | at most 1 % | 0.030 % | 0.041 % | 0.108 % |
-| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.139 mV | 0.139 mV | 0.189 mV |
-| Wake-up from EN to 0.1 % of full scale | at most 40 us | 26.2 us | 30.0 us | 23.8 us |
-| Active power | at most 1.5 mW (typical) | 0.589 mW | 0.400 mW | 0.930 mW |
-| Power-down current at 3.6 V, 125 C | at most 2 uA (fast) | | | 0.312 uA |
-| Gm residual offset, worst of 20 seeds | at most 0.5 mV (typical) | 0.317 mV | | |
-| Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.1 / 91.2 | 77.9 / 91.5 | 76.1 / 91.2 |
-| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 69.2 | 73.1 / 71.8 | 71.2 / 65.7 |
-| Gm auto-zero loop phase margin | at least 60 deg | 99.0 | 99.6 | 99.9 |
+| Gain error, normal mode | at most 1 % | 0.176 % | 0.226 % | 0.326 % |
+| Gain error, test mode by pins | at most 1 % | 0.315 % | 0.345 % | 0.401 % |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.534 mV | 0.885 mV | 0.611 mV |
+| Wake-up from EN to 0.1 % of full scale, full-scale step | at most 40 us | 11.25 us | 13.76 us | 12.50 us |
+| Active power (sequencer not included) | at most 1.5 mW (typical) | 0.590 mW | 0.401 mW | 0.931 mW |
+| Power-down current at 3.6 V, 125 C | at most 2 uA (fast) | | | 0.081 uA |
+| Power-down current with VDDL at 0 V | at most 2 uA (fast) | | | 0.058 uA |
+| Output noise at 125 C, estimate | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | |
+| Gm residual offset, worst of 20 seeds | at most 0.5 mV (typical) | 0.268 mV | | |
+| Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 |
+| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 |
+| Gm auto-zero loop phase margin | at least 60 deg | 98.2 | 98.8 | 98.7 |
 | Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us |
+| Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.5 uS |
 | Nonlinearity, model agreement, logic bench and flow | | not built yet | | |
 
-Beside the rows, the channel bench read Vo = 180.14, -180.11 and 225.12 mV at
-dC/C = +0.2, -0.2 and +0.25 at typical, L = 0.562 (0.461 slow, 0.676 fast;
-test mode 0.557, 0.459, 0.658), and a hold common-mode offset of 6.5 mV that
-the chop keeps out of Vo. The Gm stage's common-mode loop has 113.8 deg of
-phase margin at typical and held the summing nodes within 9.4 mV of VCM over
-the 20 seeds. Noise, the model, the sequencer's own bench and flow, the drawn
-Gm core, the datasheet and the tester procedure are later work and stand in
-`signoff/pending`. The output noise bench is built but has not yet been through
-a sign-off run of CI. Its design runs (an estimate from per-phase .noise, 0.70
-uV/rtHz at the slow corner and 125 C) are in `doc/runs.md`, and the method in
-`doc/noise.md`.
+Beside the rows, the channel read Vo = 225.53, 180.27 and -180.35 mV at
+dC/C = +0.25, +0.2 and -0.2 at typical. VALID first rises 13.34 us after EN,
+when Vo is within 0.11 / 0.19 / 0.10 mV of its settled value (the full scale's
+0.1 % is 0.225 mV). The hold stage's common-mode offset, which the chop keeps
+out of Vo, was 5.6 / 8.2 / 10.0 mV. The Gm stage's common-mode loop had 99.0 /
+101.0 / 95.6 deg of phase margin and held the summing nodes within 14.3 mV of
+VCM over the 20 offset seeds. The drawn Gm core is 115.4 um by 103.6 um, passes
+DRC and LVS, and the planted layout fault (one load finger on the wrong side)
+is caught by LVS. The planted circuit fault (the hold stage's Miller
+capacitors as one 0.1 pF unit) is caught by the loops bench.
+
+That CI run took 27 min 45 s on 8 cores and 188 minutes of CPU, over the 140
+minutes that the simulation budget allows this step; the pending list holds
+it. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for `laucap`, 16
+of 23 rows met and the rest on the pending list.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 

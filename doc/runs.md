@@ -14,6 +14,28 @@ PM switch at 1 / 2.4 um. The runs below were made on it, each with `-j 1` per
 run and often beside other runs; channel transients took 19 to 25 minutes of
 one core that way.
 
+### Sign-off run of CI
+
+`/usr/bin/time -v bash .ci/run` in a clean clone of commit 553d80b, with the
+shared documents beside it, HOME set to an empty folder and CI=true, on 8
+cores: exit status 0, 27 min 45 s of wall time and 188 minutes of CPU (11,239
+s user, 53 s system), against the 140 minutes that the simulation budget
+allows this step. Three recorded runs shared the machine for its first ten
+minutes. `make test` passed 65 tests. `signoff run signoff/gm.toml` ended
+SIGNOFF PASS (DRC, LVS, extraction, the transconductance row at its three
+corners, the planted load-finger fault caught by LVS), and `signoff run
+signoff/laucap.toml` SIGNOFF OPEN with 16 of 23 rows met and the others on the
+pending list, and the planted Miller-capacitor fault caught. Its channel,
+loops, bias, noise and power-down figures are the ones in the tables below to
+the last digit; beside them it gave:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| testmode | typ / slow / fast | gain_error_pct 0.315 / 0.345 / 0.401, reading_error_mv 0.759 / 1.058 / 0.855, L 0.74 / 0.70 / 1.52, hold CM offset 5.8 / 8.2 / 10.1 mV |
+| gm_offset | typ, 20 seeds | offset_mv 0.0001 to 0.268; summing-node CM -8.2 to 14.3 mV, drift -0.35 to 0.18 mV |
+| bias | typ / slow / fast | start_us 0.147 / 0.153 / 0.145 |
+| gm_core (gm) | typ / slow / fast | gm_us 25.05 and 25.34 / 22.66 and 22.93 / 27.16 and 27.46 |
+
 ### Channel rows, extracted core
 
 | Run | Command | Figures |
