@@ -8,7 +8,7 @@ GDS     := $(BUILD)/gds/gm_core.gds
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout layout-image channel noise test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings run-supply-order
+.PHONY: all layout layout-image channel noise flow test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings run-supply-order run-open-sensor
 
 all: $(VVP) layout
 
@@ -29,6 +29,10 @@ channel: all
 
 noise:
 	signoff sim $(CONFIG) noise --corner slow -j 1
+
+# the sequencer through the stock ORFS flow, routed (a few minutes)
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # on a fresh machine the tests bring in what they import
 test:
@@ -68,6 +72,10 @@ run-mismatch: all
 # VDDL rises 10 us after VDDA with EN low, at the fast corner
 run-supply-order: all
 	signoff sim $(CONFIG) powerdown --corner fast --at vddl_delay=10u
+
+# the sensor opened for 24 samples, then EN toggled with it restored
+run-open-sensor: all
+	signoff sim runs/open_sensor.toml open_sensor --corner typ -j 1
 
 # short benches at the crossings of the ranges, outside CI
 crossings: all

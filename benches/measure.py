@@ -211,6 +211,47 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     return figures
 
 
+def open_sensor(data, vdd, vddl, strobe):
+    """Drift with the sensor open, and recovery after EN toggles with it restored.
+
+    The settled Vo before the sensor opens is the reference for the recovery.
+    Vo is read in even and odd pairs, which takes out the chop's alternation.
+    """
+    t = column(data, "time")
+    opened = crossings(t, column(data, "v(sel)"), 0.5, falling=True)
+    en_rise = crossings(t, column(data, "v(en)"), vddl / 2, falling=False)
+    en_fall = crossings(t, column(data, "v(en)"), vddl / 2, falling=True)
+    if len(opened) != 1 or len(en_rise) != 2 or len(en_fall) != 1:
+        raise MeasureError("the run must open the sensor once and toggle EN once")
+    if not en_rise[0] < opened[0] < en_fall[0] < en_rise[1]:
+        raise MeasureError("the sensor must open while converting, before EN falls")
+    s = samples(data, strobe, vdd / 2)
+    first, second = s["t"][:-1], s["t"][1:]
+    vo_pair = pairs(s["vo"])
+
+    before = np.nonzero(second < opened[0])[0]
+    during = np.nonzero((first > opened[0]) & (second < en_fall[0]))[0]
+    after = np.nonzero(first > en_rise[1])[0]
+    if len(before) < 2 or len(during) < 4 or len(after) < 4:
+        raise MeasureError("too few samples before, during or after the opening")
+    reference = vo_pair[before[-1]]
+    figures = {"vo_before_mv": reference * 1e3}
+
+    sample_index = (second[during] - second[during[0]]) / SAMPLE
+    slope = np.polyfit(sample_index, vo_pair[during], 1)[0]
+    figures["drift_uv_per_sample"] = slope * 1e6
+    figures["drift_mv"] = (vo_pair[during[-1]] - reference) * 1e3
+
+    errors = np.abs(vo_pair[after] - reference)
+    outside = np.nonzero(errors > WAKE_BAND)[0]
+    if len(outside) and outside[-1] + 1 >= len(errors) - 1:
+        raise MeasureError("Vo has not come back within 0.1 % of full scale")
+    back = second[after][outside[-1] + 1] if len(outside) else second[after][0]
+    figures["recovery_samples"] = math.ceil((back - en_rise[1]) / SAMPLE - 1e-6)
+    figures["vo_after_mv"] = vo_pair[after[-1]] * 1e3
+    return figures
+
+
 def power(data, vdd, vddl, start, stop):
     t = column(data, "time")
     window = (t >= start) & (t <= stop)
@@ -328,8 +369,13 @@ def bench_loops(folder):
     return figures
 
 
+def bench_open_sensor(folder):
+    data = load(os.path.join(folder, "open_sensor.dat"))
+    return open_sensor(data, parameter("vdd"), parameter("vddl"), CHANNEL_STROBE)
+
+
 BENCHES = {"channel": bench_channel, "testmode": bench_testmode, "bias": bench_bias,
-           "gm_offset": bench_gm_offset}
+           "gm_offset": bench_gm_offset, "open_sensor": bench_open_sensor}
 
 
 def main(argv):
