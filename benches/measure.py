@@ -176,6 +176,7 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
         raise MeasureError("the run has no settled step at dC/C = +0.2 and -0.2")
     slope = (plus[0]["vo"] - minus[0]["vo"]) / (plus[0]["vref"] * 0.2 - minus[0]["vref"] * -0.2)
     figures["gain_error_pct"] = abs(slope - 1) * 100
+    figures["offset_mv"] = (plus[0]["vo"] + minus[0]["vo"]) / 2 * 1e3
     figures["reading_error_mv"] = max(abs(x["error"]) for x in steps) * 1e3
 
     # wake-up on the first step, from EN
@@ -302,7 +303,9 @@ def bench_testmode(folder):
     data, vddl, en = staircase_run(folder, "testmode.dat")
     # the wake-up row is the channel's; here the first step is a test setting
     figures = conversion(data, parameter("vdd"), vddl, en, CHANNEL_STROBE, wake=False)
-    return {key: figures[key] for key in ("gain_error_pct", "reading_error_mv", "loop_gain", "hold_cm_offset_mv")}
+    keys = ("gain_error_pct", "reading_error_mv", "offset_mv", "loop_gain", "hold_cm_offset_mv", "vo_mv_at_p020",
+            "vo_mv_at_m020")
+    return {key: figures[key] for key in keys}
 
 
 def bench_bias(folder):

@@ -174,6 +174,7 @@ def test_conversion_of_a_known_staircase():
     assert figures["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
     assert figures["loop_gain"] == pytest.approx(0.9, abs=0.01)
     assert figures["hold_cm_offset_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=0.01)
     # pairs settle to 0.1 % of full scale once 0.1^k * 226.6 mV, averaged with
     # the sample before, is under 0.225 mV: the pair ending at sample 6 + 3
     first_settled = 1.40675e-6 + (6 + 3 + 1) * SAMPLE
@@ -223,6 +224,11 @@ def test_conversion_estimates_a_slow_and_an_underdamped_loop():
     for loop in (0.45, 1.4):
         data, en_time, _ = staircase(loop=loop, steps=((0.25, 30), (0.2, 30), (-0.2, 30)))
         assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["loop_gain"] == pytest.approx(loop, abs=0.01)
+
+
+def test_conversion_keeps_the_sign_of_the_offset():
+    data, en_time, _ = staircase(offset=-0.8e-3)
+    assert measure.conversion(data, VDD, VDDL, en_time, STROBE)["offset_mv"] == pytest.approx(-0.8, abs=0.01)
 
 
 def test_conversion_refuses_a_run_without_both_signs():
