@@ -56,11 +56,25 @@ module laucap_seq (
     if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
     else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
-  // enable synchroniser
+  // pin synchronisers
   logic en_meta, en_sync;
+  logic test_en_meta, test_en_sync, test_sign_meta, test_sign_sync;
+  logic test_run_meta, test_run_sync, test_run_last;
+
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) {en_sync, en_meta} <= 2'b00;
     else           {en_sync, en_meta} <= {en_meta, en};
+
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
+      {test_en_sync, test_en_meta}     <= 2'b00;
+      {test_sign_sync, test_sign_meta} <= 2'b00;
+      {test_run_last, test_run_sync, test_run_meta} <= 3'b000;
+    end else begin
+      {test_en_sync, test_en_meta}     <= {test_en_meta, test_en};
+      {test_sign_sync, test_sign_meta} <= {test_sign_meta, test_sign};
+      {test_run_last, test_run_sync, test_run_meta} <= {test_run_sync, test_run_meta, test_run};
+    end
 
   // sample counter and per-sample state, all taken at the sample boundary
   logic [4:0] count;
@@ -68,6 +82,12 @@ module laucap_seq (
   logic       boundary;
   logic       active, odd, test, sign;
   logic [4:0] wake;
+  logic       active_n, odd_n, test_n, sign_n, waking_n, settling_n;
+  logic [5:0] slot_n;
+  logic       armed, plus, minus, done;
+  logic       armed_next, plus_next, minus_next, done_next;
+  logic [5:0] step, step_next;
+  logic       run_rise;
 
   assign count_next = count + 5'd1;
   assign boundary   = (count == 5'd31);
@@ -85,23 +105,21 @@ module laucap_seq (
       if (boundary) begin
         active <= en_sync;
         odd    <= en_sync & active & ~odd;
-        test   <= test_en;
-        sign   <= test_sign;
+        test   <= test_en_sync;
+        sign   <= sign_n;
         if (!en_sync || !active) wake <= 5'(WAKE_SAMPLES);
         else if (wake != 5'd0)   wake <= wake - 5'd1;
       end
     end
 
   // state of the sample that the next rising edge starts or continues
-  logic       active_n, odd_n, test_n, sign_n, waking_n, settling_n;
-  logic [5:0] slot_n;
 
   always_comb begin
     if (boundary) begin
       active_n = en_sync;
       odd_n    = en_sync & active & ~odd;
-      test_n   = test_en;
-      sign_n   = test_sign;
+      test_n   = test_en_sync;
+      sign_n   = plus_next || (!minus_next && !done_next && test_sign_sync);
       waking_n   = !(en_sync && active) || (wake > 5'(SETTLE_SAMPLES + 1));
       settling_n = !(en_sync && active) || (wake > 5'd1);
     end else begin
@@ -114,6 +132,50 @@ module laucap_seq (
     end
     slot_n = {count_next, 1'b0};
   end
+
+  // test sequence: +dC for 64 samples, -dC for 64, then done
+  // A fall of TEST_RUN clears the sequence at once, and EN or TEST_EN low at a
+  // boundary clears it there; either way TEST_RUN must rise again to restart,
+  // and the banks follow TEST_SIGN from the next boundary. A start waits until
+  // the wake-up has ended, so every sample of the sequence is valid. After the
+  // last sample the banks stay at -dC until TEST_RUN falls.
+  assign run_rise = test_run_sync & ~test_run_last;
+
+  always_comb begin
+    {armed_next, plus_next, minus_next, done_next} = {armed, plus, minus, done};
+    step_next = step;
+    if (!test_run_sync) begin
+      {armed_next, plus_next, minus_next, done_next} = 4'b0000;
+      step_next = 6'd0;
+    end else if (boundary) begin
+      if (!(en_sync && test_en_sync)) begin
+        {armed_next, plus_next, minus_next, done_next} = 4'b0000;
+        step_next = 6'd0;
+      end else if (armed || run_rise) begin
+        armed_next = settling_n;
+        plus_next  = !settling_n;
+        step_next  = 6'd0;
+      end else if (plus || minus) begin
+        step_next = step + 6'd1;
+        if (&step) begin
+          plus_next  = 1'b0;
+          minus_next = plus;
+          done_next  = minus;
+        end
+      end
+    end else if (run_rise) begin
+      armed_next = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
+      {armed, plus, minus, done} <= 4'b0000;
+      step <= 6'd0;
+    end else begin
+      {armed, plus, minus, done} <= {armed_next, plus_next, minus_next, done_next};
+      step <= step_next;
+    end
 
   // rising-edge copies: windows rounded out to even slots
   logic e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm;
@@ -227,6 +289,6 @@ module laucap_seq (
   assign test_mode = r_test_mode;
   assign enable   = r_enable;
   assign valid    = e_phi3 & l_phi3 & r_ready;
-  assign test_done = 1'b0;
+  assign test_done = done;
 
 endmodule
