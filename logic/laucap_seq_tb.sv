@@ -2,8 +2,9 @@
 
 module laucap_seq_tb;
 
+  // 25.6 MHz to the picosecond
   localparam realtime HALF = 19.531;
-  localparam int unsigned SEED = 32'd20261219;
+  parameter int unsigned SEED = 32'd20261219;
   localparam int SLOTS = 64;
   localparam int SAMPLE = 64;
   localparam int CLASSES = 3;
@@ -18,6 +19,9 @@ module laucap_seq_tb;
   localparam int OUTPUTS = 26;
 
   localparam int PIN_EN = 0, PIN_TEST_EN = 1, PIN_TEST_SIGN = 2, PIN_TEST_RUN = 3;
+
+  // states of the model's test sequence
+  localparam int IDLE = 0, ARMED = 1, RUNNING = 2, DONE = 3;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -360,18 +364,18 @@ module laucap_seq_tb;
 
   // sequence events seen in the model
   int completed = 0, aborted_plus = 0, aborted_minus = 0, waited_starts = 0, done_cleared = 0;
-  int previous_state = 0, previous_index = 0, armed_at = 0;
+  int previous_state = IDLE, previous_index = 0, armed_at = 0;
 
   always @(posedge clk) begin
     #0.005;
-    if (previous_state == 2 && sequence_state == 3) completed++;
-    if (previous_state == 2 && sequence_state == 0) begin
+    if (previous_state == RUNNING && sequence_state == DONE) completed++;
+    if (previous_state == RUNNING && sequence_state == IDLE) begin
       if (previous_index < 64) aborted_plus++;
       else aborted_minus++;
     end
-    if (previous_state == 3 && sequence_state == 0 && test_run) done_cleared++;
-    if (previous_state != 1 && sequence_state == 1) armed_at = samples;
-    if (previous_state == 1 && sequence_state == 2 && samples > armed_at + 1) waited_starts++;
+    if (previous_state == DONE && sequence_state == IDLE && test_run) done_cleared++;
+    if (previous_state != ARMED && sequence_state == ARMED) armed_at = samples;
+    if (previous_state == ARMED && sequence_state == RUNNING && samples > armed_at + 1) waited_starts++;
     previous_state = sequence_state;
     previous_index = sequence_index;
   end
