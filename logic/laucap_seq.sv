@@ -113,7 +113,6 @@ module laucap_seq (
     end
 
   // state of the sample that the next rising edge starts or continues
-
   always_comb begin
     if (boundary) begin
       active_n = en_sync;
@@ -133,12 +132,12 @@ module laucap_seq (
     slot_n = {count_next, 1'b0};
   end
 
-  // test sequence: +dC for 64 samples, -dC for 64, then done
-  // A fall of TEST_RUN clears the sequence at once, and EN or TEST_EN low at a
-  // boundary clears it there; either way TEST_RUN must rise again to restart,
-  // and the banks follow TEST_SIGN from the next boundary. A start waits until
-  // the wake-up has ended, so every sample of the sequence is valid. After the
-  // last sample the banks stay at -dC until TEST_RUN falls.
+  // test sequence, +dC for 64 samples and then -dC for 64
+  // a fall of TEST_RUN clears the sequence at once, and EN or TEST_EN low at a
+  // boundary clears it there. Either way TEST_RUN must rise again to restart,
+  // and the banks follow TEST_SIGN from the next boundary. A start waits for
+  // the end of the wake-up so that every sample of the sequence is valid, and
+  // after the last sample the banks stay at -dC until TEST_RUN falls
   assign run_rise = test_run_sync & ~test_run_last;
 
   always_comb begin
