@@ -1,0 +1,156 @@
+# laucap capacitive accelerometer readout channel
+
+Laucap reads a differential capacitive MEMS accelerometer by charge balance
+and delivers a held differential voltage Vo = Vref (C1 - C2)/(C1 + C2). It is
+built for the accelerometer of a duty-cycled sensor chip on IHP SG13G2. The
+analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices, and the phase
+and test sequencer from a 1.08 to 1.32 V supply on sg13g2_stdcell. The channel
+samples at 800 kHz from a 25.6 MHz clock, reads ±0.25 dC/C as ±225 mV with a
+0.9 V reference, and has an output noise under 1 uV/rtHz at 125 C. A test
+mode on cap_cmim capacitors lets a tester check its gain with no sensor
+attached.
+
+## Operation
+
+![Block diagram](datasheet_blocks.png)
+
+The reference steps on both stators of the sensor bridge once a sample, and
+the held output F is fed back to them as a common-mode term. A Gm stage
+integrates the charge that the step leaves on the proof mass (PM) over a
+boxcar window into a fully differential integrator, and a hold stage with two
+flip-around capacitor pairs drives the stators, PM and the next stage. The
+loop drives F until the step moves no charge onto PM, which happens when
+Vo = Vref (C1 - C2)/(C1 + C2), with Vref = (REFP - REFN)/2.
+
+Each sample lasts 32 clock periods (1.25 us) in three phases.
+
+| Phase | Clock periods | What happens |
+|---|---|---|
+| phi1 | 10 | S1, S2, PM and the Gm input plate sit at F. The Gm stage auto-zeroes, and the integrator stores its own offset for correlated double sampling. |
+| phi2 | 11 | The stators step to the references. The Gm stage integrates its own offset with sign -s while its plate stays at F. |
+| phi3 | 11 | The plate joins PM, and the Gm stage integrates signal and offset with sign +s. The tracking hold pair samples the integrator at the end, and VALID is high. |
+
+F is VOP on even samples and VON on odd ones, the references swap with it,
+and s alternates between +1 and -1. The loop therefore forces VOP to
+VMID + Vo and VON to VMID - Vo on alternate samples. The hold stage's common
+mode offset and the fixed part of every switch charge appear at fs/2 and
+leave Vo, which is read as (VOP - VON)/2 averaged over an even and an odd
+sample. Because phi2 and phi3 are equally long and integrate with opposite
+signs, the Gm offset and the kT/C noise of its input capacitor cancel, and
+the first sinc notch of the boxcar lies at 2.33 MHz.
+
+Every phase edge has a half-period (19.5 ns) gap. At the end of phi1 the
+auto-zero switch opens first, then the PM switch, and the stators leave F
+last. Between phi2 and phi3 the plate leaves F before it joins PM.
+
+## Pins
+
+| Pin | Type | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VSS | ground | 0 V | the only ground |
+| VDDL | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
+| REFP, REFN | input | 2.4 V, 0.6 V | references, Vref = (REFP - REFN)/2 |
+| VCM | input | 1.5 V | common-mode reference |
+| S1, S2 | output | 0.6 to 2.4 V | stator drives |
+| PM | input | near VCM | proof-mass sense node |
+| VOP, VON | output | VCM ± 0.25 V | held output, to be sampled while VALID is high |
+| CLK | input | VDDL | 25.6 MHz clock |
+| RST_N | input | VDDL | sequencer reset, asserted asynchronously and released synchronously |
+| EN | input | VDDL | enable; low is power-down |
+| TEST_EN | input | VDDL | test mode |
+| TEST_SIGN | input | VDDL | test capacitor sign in test mode by pins: 1 is +dC |
+| TEST_RUN | input | VDDL | starts the sequenced test on its rising edge |
+| TEST_DONE | output | VDDL | high at the end of the sequenced test until TEST_RUN falls |
+| VALID | output | VDDL | high during phi3 once the output has settled after wake-up |
+
+EN, TEST_EN, TEST_SIGN and TEST_RUN pass two-stage synchronisers, so they can
+change at any time. A change of EN, TEST_EN or TEST_SIGN takes effect at the
+next sample boundary after the synchroniser.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| REFP - REFN | | 1.8 | | V |
+| CLK frequency | | 25.6 | | MHz |
+| Sensor C1, C2 | | 1 | | pF |
+| PM to substrate | | 2 | | pF |
+| Next-stage load on VOP, VON | | 1 | | pF |
+| Reference source impedance | | 50 | | ohm |
+
+The sensor's C1 + C2 sets the loop gain together with the PM capacitance.
+The loop converges for any L between 0 and 2 and is designed for 0.4 to 1.5,
+so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
+
+ELECTRICAL_CHARACTERISTICS
+
+## Timing
+
+| Event | Time after EN rises | Notes |
+|---|---|---|
+| Bias settled within 5 % | under 0.2 us | PTAT core with start-up, at every corner |
+| Integrator reset ends | about 4 us | one sample of synchroniser wait and two samples of reset |
+| Vo within 0.1 % of full scale | WAKEUP_RANGE | full-scale step from EN |
+| First VALID | VALID_AFTER_EN | seven samples after the reset; a count, the same at every corner |
+
+VALID is high from slot 43 to slot 63 of every sample once the channel has
+settled. The next stage samples VOP and VON while VALID is high, and holds
+its value when VALID falls, 19.5 ns before the next sample begins. A reading
+is the mean of two successive samples.
+
+## Power-down
+
+EN low puts the channel into power-down at the next sample boundary. The bias,
+its start-up and every tail current are off, every phase is static, S1, S2
+and PM are tied together through their phi1 switches, and VOP and VON float.
+A detector on VDDA holds every level shifter in its power-down state while
+VDDL is missing, so the channel draws only leakage from VDDA whatever the
+order in which the supplies rise. The sequencer keeps running from CLK while
+EN is low; stop CLK to save its power as well.
+
+## Test modes
+
+With TEST_EN high, S1 and S2 stop stepping, and the test banks take the
+stators' place on PM. Bank A holds six 200 fF cap_cmim units and bank B
+four, so C1 + C2 is 2 pF as with the sensor and dC/C is exactly 0.2. A 2 pF
+dummy stands in for the proof mass's capacitance to substrate, so the loop
+gain is the same as in normal mode.
+
+| Mode | Pins | Behaviour |
+|---|---|---|
+| By pins | TEST_EN = 1, TEST_RUN = 0 | +dC with TEST_SIGN = 1, -dC with TEST_SIGN = 0 |
+| Sequenced | TEST_EN = 1, TEST_RUN rises | +dC for 64 samples, then -dC for 64 samples; TEST_DONE then rises and stays high until TEST_RUN falls |
+
+The sequenced test starts at the first sample boundary after the wake-up, so
+every one of its samples is read while VALID is high. TEST_RUN falling clears
+the sequence at once, and EN or TEST_EN falling clears it at the next
+boundary; the banks then follow TEST_SIGN. After the 128 samples the banks
+stay at -dC until TEST_RUN falls. The production test procedure is in the
+tester document.
+
+## Application notes
+
+**Open sensor.** With the sensor absent in normal mode, the loop has no
+restoring force, and the integrator drifts until F reaches a rail and the
+stators leave their drive range. OPEN_SENSOR_DRIFT Taking EN low for one
+sample restores the channel, which settles again as after any wake-up.
+OPEN_SENSOR_RECOVERY
+
+**References.** REFP, REFN and VCM carry the stators' step charge at 800 kHz
+and must settle within a phase. The characteristics were simulated with 50
+ohm in series with each.
+
+**Output.** VOP and VON are driven by the hold stage only in their own
+samples and move at every phase 1. Read them only while VALID is high, and
+average an even and an odd sample, or the hold stage's common-mode offset
+(up to HOLD_CM mV) appears in single samples with alternating sign.
+
+**Layout.** The Gm core is drawn and extracted. Route PM as a short, shielded
+net: every femtofarad on it lowers the loop gain, and coupling from a stator
+to PM enters the normal-mode gain (it does not enter the test-mode gain).
+
+![Gm core layout](gm_core.png)
