@@ -47,7 +47,7 @@ module laucap_seq (
   // the integrator is held in reset for RESET_SAMPLES from EN, and VALID
   // stays low for SETTLE_SAMPLES more while the loop settles
   localparam int RESET_SAMPLES = 2;
-  localparam int SETTLE_SAMPLES = 7;
+  localparam int SETTLE_SAMPLES = 8;
   localparam int WAKE_SAMPLES = RESET_SAMPLES + SETTLE_SAMPLES;
 
   // reset: asynchronous assert, synchronous release
@@ -199,8 +199,10 @@ module laucap_seq (
       // sensor side: stators and PM sit at F in power-down and wake-up
       e_az      <= active_n && slot_n < 6'd18;
       e_pm_f    <= !run || slot_n < 6'd18;
-      e_st_f    <= !run || test_n || phase1;
-      e_st_even <= run && !test_n && !phase1 && !odd_n;
+      // in test mode the stators rest on the references, so a stator's
+      // coupling to PM carries no charge
+      e_st_f    <= !run || (!test_n && phase1);
+      e_st_even <= run && (test_n || (!phase1 && !odd_n));
       e_st_odd  <= run && !test_n && !phase1 && odd_n;
       e_pl_f    <= active_n && (phase1 || phase2);
       e_pl_pm   <= active_n && phase3;

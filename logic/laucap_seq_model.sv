@@ -20,7 +20,7 @@ module laucap_seq_model (
 
   localparam int PERIODS = 32;
   localparam int RESET_SAMPLES = 2;
-  localparam int FIRST_VALID = 10;
+  localparam int FIRST_VALID = 11;
   localparam int HALF_SEQUENCE = 64;
 
   localparam int IDLE = 0, ARMED = 1, RUNNING = 2, DONE = 3;
@@ -189,8 +189,9 @@ module laucap_seq_model (
 
   assign phases[0] = active & AZ_WINDOW[slot];
   assign phases[1] = first ? !previous_run : (PM_F_WINDOW[slot] | !run);
-  assign phases[2] = first ? (!previous_run | previous_test) : (ST_F_WINDOW[slot] | !run | test);
-  assign phases[3] = run & !test & !odd & DRIVE_WINDOW[slot];
+  assign phases[2] = first ? ((!run | !test) & !previous_run) : (!run | (ST_F_WINDOW[slot] & !test));
+  assign phases[3] = first ? (run & test & previous_run & (previous_test | !previous_odd))
+                           : (run & (test | (!odd & DRIVE_WINDOW[slot])));
   assign phases[4] = run & !test & odd & DRIVE_WINDOW[slot];
   assign phases[5] = active & PL_F_WINDOW[slot];
   assign phases[6] = active & PL_PM_WINDOW[slot];

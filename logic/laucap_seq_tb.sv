@@ -195,18 +195,21 @@ module laucap_seq_tb;
     if (actual[BANK_F] && (actual[BANK_A_P] || actual[BANK_A_N] || actual[BANK_B_P] || actual[BANK_B_N]))
       fail("banks at F and driven together");
     if (actual[AZ] && !actual[PM_F]) fail("AZ closed with PM off F");
-    if (actual[PM_F] && !actual[ST_F]) fail("PM at F with the stators off F");
+    if (actual[PM_F] && !actual[ST_F] && !actual[TEST_MODE]) fail("PM at F with the stators off F");
+    if (actual[TEST_MODE] && actual[ST_ODD]) fail("a stator on the swapped reference in test mode");
+    if (actual[TEST_MODE] && actual[ENABLE] && down[ST_EVEN]) fail("the stators left the references in test mode");
     if (actual[VALID] && !actual[PL_PM]) fail("VALID outside phi3");
     if (actual[TEST_DONE] && !(actual[TEST_MODE] && actual[ENABLE])) fail("TEST_DONE outside test mode");
 
     // release order at the end of phi1, and phi1 length
-    phase_end(k, ST_F, ST_EVEN, ST_ODD, stator_rise, stator_odd);
+    // in test mode the stators rest on the references and the banks carry the phases
+    if (!actual[TEST_MODE]) phase_end(k, ST_F, ST_EVEN, ST_ODD, stator_rise, stator_odd);
     phase_end(k, BANK_F, BANK_A_P, BANK_A_N, bank_rise, bank_odd);
 
     // phi2 to phi3: the plate leaves F before it joins PM
     if (up[PL_PM] && clean_since(k - 2)) begin
       expect_edge("plate off F to plate on PM", k - fell[PL_F], 1);
-      if (actual[ST_EVEN] || actual[ST_ODD]) begin
+      if ((actual[ST_EVEN] || actual[ST_ODD]) && !actual[TEST_MODE]) begin
         expect_edge("phi2", k - stator_rise, 22);
         phase_checks++;
       end
@@ -242,7 +245,7 @@ module laucap_seq_tb;
     end
     if (up[VALID]) begin
       if (first_valid < enable_rise && clean_since(enable_rise)) begin
-        expect_edge("EN to first VALID", k - enable_rise, 9 * SAMPLE + 43);
+        expect_edge("EN to first VALID", k - enable_rise, 10 * SAMPLE + 43);
         wakeup_checks++;
       end
       first_valid = k;
