@@ -31,8 +31,12 @@ HOLD_RESISTANCE = 1e10
 
 # channel run: EN waits a sample, then two samples of reset
 EN_AT = 1406.25e-9
-SAMPLES_AFTER_EN = 11
+WAKE_SAMPLES = 3
+SETTLING = 1e-4
+FEWEST_SAMPLES_AFTER_EN = 10
+MOST_SAMPLES_AFTER_EN = 20
 FEWEST_READINGS = 8
+# the loop settles far below this, but reltol 1e-4 leaves about 0.1 mV of wander between pairs
 SETTLED = 0.25e-3
 
 # integrator and hold outputs are swept to twice the full-scale difference
@@ -245,7 +249,22 @@ def hold_ac_deck(header, netlist):
 
 # whole channel from EN, the bench sensor held at dC/C = 0.2
 
-def channel_deck(header, netlist, root, folder):
+def run_length(loop_gain):
+    """Samples after EN for the last pair to settle within SETTLING, at the model's loop gain.
+
+    One running sample more than the model needs covers the transistors' own L,
+    which wanders around the model's from run to run."""
+    if not 0 < loop_gain < 2:
+        raise MeasureError(f"the model's loop gain {loop_gain:.3f} does not converge")
+    residue = abs(1 - loop_gain)
+    running = 1 if residue < SETTLING else math.ceil(math.log(SETTLING) / math.log(residue))
+    samples = max(WAKE_SAMPLES + running + 1 + 2, FEWEST_SAMPLES_AFTER_EN)
+    if samples > MOST_SAMPLES_AFTER_EN:
+        raise MeasureError(f"the model's loop gain {loop_gain:.3f} needs {samples} samples after EN to settle")
+    return samples
+
+
+def channel_deck(header, netlist, root, folder, samples_after_en):
     vvp = root / "build" / "logic" / "laucap_cosim.vvp"
     if not vvp.is_file():
         raise MeasureError(f"{vvp} is missing: run make all first")
@@ -259,7 +278,7 @@ def channel_deck(header, netlist, root, folder):
         raise MeasureError("laucap_control.sp no longer names laucap_cosim.vvp in sim_args")
     (folder / "laucap_control.sp").write_text(control_text)
 
-    stop = EN_AT + SAMPLES_AFTER_EN * T_SAMPLE + 100e-9
+    stop = EN_AT + samples_after_en * T_SAMPLE + 100e-9
     lines = header_lines(f"model channel: the whole channel from EN with the sensor at dC/C = {POINT}",
                          header, netlist)
     lines += [".include laucap_control.sp", f".include {root / 'analog' / 'gm.sp'}",
@@ -476,7 +495,8 @@ def main():
         slope = (channel.settled(POINT) - channel.settled(-POINT)) / (2 * POINT * VREF)
         noise_parts = channel.noise_density()
 
-        run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder))
+        samples_after_en = run_length(channel.loop_gain())
+        run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
         transistors, readings = transistor_vo(folder, vdd, vddl)
         if transistors == 0:
             raise MeasureError("the transistors read Vo = 0")
@@ -490,6 +510,7 @@ def main():
     print(f"nonlinearity_pct = {nonlinearity:.5g}")
     print(f"model_vo_mv = {model_vo * 1e3:.6g}")
     print(f"transistor_vo_mv = {transistors * 1e3:.6g}")
+    print(f"transistor_samples_after_en = {samples_after_en}")
     print(f"transistor_last_pairs_uv = {abs((readings[-4] + readings[-3] - readings[-2] - readings[-1]) / 2) * 1e6:.4g}")
     print(f"model_gain_error_pct = {abs(slope - 1) * 100:.5g}")
     print(f"model_noise_uv_rthz = {math.sqrt(sum(x ** 2 for x in noise_parts.values())) * 1e6:.4g}")
