@@ -33,6 +33,7 @@ HOLD_RESISTANCE = 1e10
 EN_AT = 1406.25e-9
 WAKE_SAMPLES = 3
 SETTLING = 1e-4
+RESIDUE_MARGIN = 0.1
 FEWEST_SAMPLES_AFTER_EN = 10
 MOST_SAMPLES_AFTER_EN = 20
 FEWEST_READINGS = 8
@@ -250,15 +251,17 @@ def hold_ac_deck(header, netlist):
 # whole channel from EN, the bench sensor held at dC/C = 0.2
 
 def run_length(loop_gain):
-    """Samples after EN for the last pair to settle within SETTLING, at the model's loop gain.
+    """Samples after EN for the last pair to settle within SETTLING, from the model's loop gain.
 
-    One running sample more than the model needs covers the transistors' own L,
-    which wanders around the model's from run to run."""
+    The transistors' share left a sample, |1 - L|, ran up to 0.08 above the
+    model's at the three corners, so the run allows RESIDUE_MARGIN more."""
     if not 0 < loop_gain < 2:
         raise MeasureError(f"the model's loop gain {loop_gain:.3f} does not converge")
-    residue = abs(1 - loop_gain)
-    running = 1 if residue < SETTLING else math.ceil(math.log(SETTLING) / math.log(residue))
-    samples = max(WAKE_SAMPLES + running + 1 + 2, FEWEST_SAMPLES_AFTER_EN)
+    residue = abs(1 - loop_gain) + RESIDUE_MARGIN
+    if residue >= 1:
+        raise MeasureError(f"the model's loop gain {loop_gain:.3f} leaves too much of the error each sample")
+    running = math.ceil(math.log(SETTLING) / math.log(residue))
+    samples = max(WAKE_SAMPLES + running + 2, FEWEST_SAMPLES_AFTER_EN)
     if samples > MOST_SAMPLES_AFTER_EN:
         raise MeasureError(f"the model's loop gain {loop_gain:.3f} needs {samples} samples after EN to settle")
     return samples
