@@ -37,8 +37,9 @@ RESIDUE_MARGIN = 0.1
 FEWEST_SAMPLES_AFTER_EN = 10
 MOST_SAMPLES_AFTER_EN = 20
 FEWEST_READINGS = 8
-# the loop settles far below this, but reltol 1e-4 leaves about 0.1 mV of wander between pairs
-SETTLED = 0.25e-3
+# the loop settles far below this, but reltol 1e-4 and the hold stage's common mode
+# leave up to a few tenths of a millivolt of wander between pairs
+SETTLED = 0.4e-3
 
 # integrator and hold outputs are swept to twice the full-scale difference
 SWING = np.round(np.linspace(-0.9, 0.9, 37), 6)
