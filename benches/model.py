@@ -295,6 +295,7 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "* smooth clock with 1 ns edges, pins through 50 ohm",
               f"bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*{CLOCK:g}*time)))", "rclk clk_src clk 50",
               "vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})", "rrst rst_src rst_n 50",
+              "* EN rises 2 ns after a sample boundary, so it waits one whole sample",
               f"ven en_src 0 pwl(0 0 {EN_AT + 2e-9:.6g} 0 {EN_AT + 3e-9:.6g} {{vddl}})", "ren en_src en 50",
               "vtest_en test_en 0 0", "vtest_sign test_sign 0 0", "vtest_run test_run 0 0", "",
               "* bench sensor",
@@ -308,7 +309,8 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run "
               "test_done valid laucap"]
     saved = "v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)"
-    body = ["set xtrtol=7", f"save {saved}", f"tran 10n {stop:.6g} uic", "rusage totaltime",
+    body = ["* XSPICE parts lower trtol to 1; the clocked logic needs no tighter than the analog default",
+            "set xtrtol=7", f"save {saved}", f"tran 10n {stop:.6g} uic", "rusage totaltime",
             "if length(time) < 1000", "  echo \"error: transient did not run\"", "  quit 1", "end",
             f"wrdata model_channel.dat {saved}"]
     return "\n".join(lines + control(body))
