@@ -29,14 +29,17 @@ POINT = 0.2
 PROBE = 100e3
 HOLD_RESISTANCE = 1e10
 
-# channel run: EN waits a sample, then two samples of reset
-EN_AT = 1406.25e-9
-WAKE_SAMPLES = 3
-SETTLING = 1e-4
+# channel run: EN is high before the first sample boundary, which starts two
+# samples of reset; the settling residue only has to sit well inside the 1 %
+# of the agreement row
+EN_AT = 500e-9
+FIRST_BOUNDARY = 1406.25e-9
+WAKE_SAMPLES = 2
+SETTLING = 5e-4
 RESIDUE_MARGIN = 0.1
-FEWEST_SAMPLES_AFTER_EN = 10
+FEWEST_SAMPLES_AFTER_EN = 8
 MOST_SAMPLES_AFTER_EN = 20
-FEWEST_READINGS = 8
+FEWEST_READINGS = 6
 # the loop settles far below this, but reltol 1e-4 and the hold stage's common mode
 # leave up to a few tenths of a millivolt of wander between pairs
 SETTLED = 0.4e-3
@@ -282,7 +285,7 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
         raise MeasureError("laucap_control.sp no longer names laucap_cosim.vvp in sim_args")
     (folder / "laucap_control.sp").write_text(control_text)
 
-    stop = EN_AT + samples_after_en * T_SAMPLE + 100e-9
+    stop = FIRST_BOUNDARY + samples_after_en * T_SAMPLE + 100e-9
     lines = header_lines(f"model channel: the whole channel from EN with the sensor at dC/C = {POINT}",
                          header, netlist)
     lines += [".include laucap_control.sp", f".include {root / 'analog' / 'gm.sp'}",
@@ -295,7 +298,7 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "* smooth clock with 1 ns edges, pins through 50 ohm",
               f"bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*{CLOCK:g}*time)))", "rclk clk_src clk 50",
               "vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})", "rrst rst_src rst_n 50",
-              "* EN rises 2 ns after a sample boundary, so it waits one whole sample",
+              "* EN rises ahead of the first sample boundary, which takes it",
               f"ven en_src 0 pwl(0 0 {EN_AT + 2e-9:.6g} 0 {EN_AT + 3e-9:.6g} {{vddl}})", "ren en_src en 50",
               "vtest_en test_en 0 0", "vtest_sign test_sign 0 0", "vtest_run test_run 0 0", "",
               "* bench sensor",

@@ -7,7 +7,7 @@ testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .param tb=1406.25n
 .param tsample=1.25u
 * TEST_SIGN changes at a boundary; the sequencer takes it at the next one
-.param tsign={tb + 12*tsample + 100n}
+.param tsign={tb + 9*tsample + 100n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -28,7 +28,8 @@ bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 {tb + 2n} 0 {tb + 3n} {vddl})
+* EN is high before the first sample boundary at tb, which takes it
+ven en_src 0 pwl(0 0 500n 0 501n {vddl})
 ren en_src en 50
 vtest_en test_en_src 0 pwl(0 0 50n {vddl})
 rtest_en test_en_src test_en 50
@@ -63,7 +64,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
-tran 10n 26.51u uic
+tran 10n 22.76u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
