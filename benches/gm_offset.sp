@@ -12,7 +12,7 @@ gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .param cm_current=0
 * one sample to settle from the reset and two quiet ones, then three with a
 * known pm step in phi2 and phi3
-.param tdrive={tb + 5*tsample}
+.param tdrive={tb + 6*tsample}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -31,8 +31,7 @@ bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
-* EN is high before the first sample boundary at tb, which takes it
-ven en_src 0 pwl(0 0 500n 0 501n {vddl})
+ven en_src 0 pwl(0 0 {tb + 2n} 0 {tb + 3n} {vddl})
 ren en_src en 50
 vtest_en test_en 0 0
 vtest_sign test_sign 0 0
@@ -91,7 +90,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
-tran 10n 11.43u uic
+tran 10n 12.68u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1

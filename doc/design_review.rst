@@ -41,8 +41,11 @@ covering test is part of later work, the table says so.
        C_PM and L equal in both modes.
      - ``channel`` and ``testmode`` print ``loop_gain`` (L) from the ratio of
        successive errors during wake-up, to lie within 0.4 to 1.5: 0.562 and
-       0.557 at typical, 0.459 to 0.676 over the corners (sign-off run of
-       CI).
+       0.557 at typical, 0.459 to 0.676 over the corners on the first cut.
+       That estimate wanders with the hold stage's common mode, so the
+       ``model`` bench now prints L from its block runs at every corner
+       (MODEL_L in the sign-off run of CI); the test banks and the dummy keep
+       C_PM, and so L, the same in test mode.
    * - R3
      - Feeding back only VOP let the hold stage's common-mode error reach Vo
        one for one (2 to 4.5 mV).
@@ -61,13 +64,16 @@ covering test is part of later work, the table says so.
      - Stator pad and bond-wire coupling to PM added to the 1 pF of test banks
        while the stators kept stepping in test mode: 1 % of gain for 10 fF.
      - major
-     - In test mode S1 and S2 are parked at F in every phase, and the banks
-       have their own drive switches.
+     - In test mode S1 and S2 rest on the references in every phase (S1 on
+       REFP, S2 on REFN), so a stator's coupling to PM is only a fixed part of
+       C_PM, and the banks have their own drive switches. The first fix
+       parked the stators at F, which still moves after PM is released.
      - ``testmode`` carries 20 fF from each stator to PM;
        ``make run-testmode-uncoupled`` repeats it without them, and
        ``gain_error_pct`` must agree within 0.05 %: 0.030 % against 0.053 %
-       on the first cut. On the present tree they read 0.315 % against
-       0.192 %, 0.12 % apart, which stands open in the pending list.
+       on the first cut, and 0.315 % against 0.192 % with the stators at F
+       and the drawn core. With the stators on the references they read
+       0.167 % against 0.163 % at typical (recorded runs).
    * - R5
      - The frozen-phase noise decks had floating nodes and left out the
        second boxcar window, the plate, the hold's common mode and the hold
@@ -75,8 +81,9 @@ covering test is part of later work, the table says so.
      - major
      - Per-phase decks hold floating nodes through noiseless resistors, add
        both windows and a table of released nodes.
-     - The noise estimate and its known-answer tests are later work and stand
-       in the pending list.
+     - ``noise`` at the slow corner and 125 C, with the known-answer tests of
+       the estimator in the test suite: 0.790 uV/rtHz, of which the hold
+       stage gives 0.739.
    * - R6
      - The wake-up budget summed to exactly 40 us, and to 41 to 43 us with
        the sample alignment and synchroniser.
@@ -104,8 +111,13 @@ covering test is part of later work, the table says so.
      - During the wake-up reset (now two samples, R19) S1, S2 and PM stay at
        F and the integrator is held at zero. The datasheet states the drift and EN low
        as the remedy.
-     - The recorded run with the sensor removed for 2 ms comes with the
-       datasheet, later work.
+     - ``make run-open-sensor``: the sensor is removed for 24 samples while
+       converting at dC/C = 0.2, then EN falls for two samples with the
+       sensor back. Vo drifted by 0.466 mV a sample (15.6 mV in the 24) and
+       was back within 0.1 % of full scale 9 samples after EN rose (limit
+       16). A removal of 2 ms was not simulated (about 19 hours of one
+       core); at that rate Vo reaches the drive range's edge in about 1.9 ms.
+       The datasheet states the drift and EN low as the remedy.
    * - R9
      - One whole-channel transient was estimated at 3 to 12 minutes, and CI
        with one run per point at 20 to 40 minutes.
@@ -159,14 +171,15 @@ covering test is part of later work, the table says so.
        22 samples that were up to 225 mV wrong after each wake-up.
      - major
      - VALID is gated by a sample count: low through the two-sample reset
-       and the seven samples after it, which the slow corner needs to settle
-       to 0.1 % of full scale.
+       and the eight samples after it. Seven were enough at the locked
+       corners but not at ss, 3.0 V, 125 C.
      - ``channel`` prints ``valid_after_en_us`` and ``valid_error_mv``, the
        error of Vo at the first VALID against its settled value: 13.34 us
        and 0.11 / 0.19 / 0.10 mV at typical, slow and fast (channel runs of
        the present tree in the recorded runs; the full scale's 0.1 % is
-       0.225 mV). At ss, 3.0 V, 125 C it reads 0.385 mV, which stands open
-       in the pending list.
+       0.225 mV) with seven samples; at ss, 3.0 V, 125 C that read 0.385 mV.
+       With eight samples VALID rises 14.6 us after EN, and the crossing
+       reads 0.007 mV (recorded runs).
    * - R14
      - The F select changed at slot 1 with the new hold pair, and gm_sign on
        the edge on which the output gate opened.
@@ -205,10 +218,22 @@ covering test is part of later work, the table says so.
        the power row.
      - minor
      - The first step after EN is the full scale, dC/C = 0.25. The logic's
-       power comes with the flow of the next step.
+       power comes from the flow's power report and is added in the
+       datasheet.
      - ``channel`` ``wakeup_us`` at every corner (11.3 / 13.8 / 12.5 us at
-       typical, slow and fast in the recorded runs). The power row's logic
-       share is later work and stands in the pending list with the flow.
+       typical, slow and fast in the recorded runs); ``flow`` prints
+       ``power_uw`` (FLOW_POWER uW at the fast Liberty corner, vectorless), which
+       the datasheet adds to ``power_mw``.
+   * - R18
+     - TEST_EN and TEST_SIGN were taken raw at the sample boundary, so a pin
+       change on that clock edge could decode inconsistently for a period.
+     - minor
+     - TEST_EN, TEST_SIGN and TEST_RUN pass two-stage synchronisers, as EN
+       does.
+     - ``logic``: the self-checking bench toggles EN and every test pin in
+       both directions in every half-period slot, just after each edge,
+       mid-slot and just before the next, against a reference model of the
+       sequencer (``failures`` 0 in the sign-off run of CI).
    * - R19
      - CI took 263 minutes of CPU, past what a 2-core machine finishes in the
        120 minutes a CI run may take.

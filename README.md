@@ -78,19 +78,22 @@ of 23 rows met and the rest on the pending list.
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block: bias, gm_core (the drawn leaf) and its wrapper gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, VDDL detector and one phase driver, a buffer and a level shifter, a control) and `laucap.sp` (the channel) join them |
-| `logic/` | the phase sequencer in SystemVerilog, and the one-vector wrapper that ngspice's d_cosim runs |
+| `logic/` | the phase and test sequencer in SystemVerilog, the one-vector wrapper that ngspice's d_cosim runs, and the sequencer's reference model, self-checking testbench and reset test |
+| `model/` | the Python model of the channel (numpy only) and its parameter file format |
+| `flow/` | the script, configuration and constraints that take the sequencer through the kit's stock OpenROAD flow |
 | `layout/` | the KLayout script that draws the Gm core from the kit's PCells |
-| `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, and the noise estimator |
+| `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, the noise estimator, and the model, logic and flow benches |
 | `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
-| `runs/` | configurations of the recorded runs that CI does not make: the crossings of the ranges, the mismatch runs of the whole channel and the noise checks |
+| `runs/` | configurations of the recorded runs that CI does not make: the crossings of the ranges, the mismatch runs of the whole channel, the noise checks and the open-sensor run |
 | `scripts/` | the plate-double and crossing runs, and the plots |
 | `tests/` | tests of the measurements and the noise estimator, their input cases, and the planted faults |
-| `doc/` | the design review table, the recorded runs, the noise estimate, the Gm core layout and the notes on design failures |
+| `doc/` | the datasheet, the production test procedure, the design review table, the recorded runs, the noise estimate, the Gm core layout and the notes on design failures |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the project's
-machines (with ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under
+machines (with ngspice 45, Icarus Verilog 13, Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under
 `PDK_ROOT`). It runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -112,6 +115,17 @@ The output noise estimate at the slow corner and 125 C (seconds):
 
     make noise
 
+The sequencer's self-checking testbench and reset test in Icarus (under a
+minute), and its OpenROAD flow to a routed block (about three minutes):
+
+    signoff sim signoff/laucap.toml logic --corner typ
+    make flow
+
+The channel model with its block runs and one transistor run at dC/C = 0.2
+(about ten minutes of one core):
+
+    signoff sim signoff/laucap.toml model --corner typ
+
 The Gm core's layout (`build/gds/gm_core.gds`, which `make all` also makes)
 and its own sign-off, with DRC, LVS, extraction, its transconductance at three
 corners and the planted layout fault (about a minute):
@@ -128,6 +142,7 @@ Recorded runs, which CI does not make (their figures are in `doc/runs.md`):
 | `make crossings` | the short benches (level_shifter, bias, powerdown with and without VDDL, loops, gm_offset at its nominal) at eight crossings of the ranges beside the locked corners; `JOBS=N` runs N at a time |
 | `make run-mismatch` | the channel and test mode at typical with three fixed seeds each |
 | `make run-supply-order` | power-down with VDDL rising 10 us after VDDA |
+| `make run-open-sensor` | the sensor removed for 24 samples while converting, then EN toggled with it restored |
 | `make run-noise-devices` | the thermal noise of the kit's switches and rppd in .noise |
 | `make run-noise-transient` | a seeded noise transient of the loop against the estimator's transfer to Vo |
 | `make run-vcm-shift`, `make run-testmode-uncoupled`, `make run-plate-double`, `make run-gm-cm-current` | the design review's runs of R3, R4, R1 and R11 |
