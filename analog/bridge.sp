@@ -1,10 +1,13 @@
-.subckt bridge vdda vss refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b
+.subckt bridge vdda vss refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b hold_a hold_a_b hold_b hold_b_b
 
 * fed-back output select
-xn_fp f f_odd_b vop vss sg13_hv_nmos w=4u l=0.45u ng=2  ; carries the stator and pad charge every phi1
-xp_fp f f_odd vop vdda sg13_hv_pmos w=8u l=0.4u ng=2
-xn_fn f f_odd von vss sg13_hv_nmos w=4u l=0.45u ng=2
-xp_fn f f_odd_b von vdda sg13_hv_pmos w=8u l=0.4u ng=2
+* each gate follows the hold pair that drives its output, so one opens at the
+* sample boundary and the other closes half a period later: VOP and VON are
+* never joined through F
+xn_fp f hold_a vop vss sg13_hv_nmos w=4u l=0.45u ng=2  ; carries the stator and pad charge every phi1
+xp_fp f hold_a_b vop vdda sg13_hv_pmos w=8u l=0.4u ng=2
+xn_fn f hold_b von vss sg13_hv_nmos w=4u l=0.45u ng=2
+xp_fn f hold_b_b von vdda sg13_hv_pmos w=8u l=0.4u ng=2
 
 * stator 1
 xn_s1f s1 st_f f vss sg13_hv_nmos w=2u l=0.45u ng=1

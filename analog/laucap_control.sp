@@ -1,5 +1,5 @@
 .subckt laucap_control VDDA VSS VDDL CLK RST_N EN TEST_EN TEST_SIGN TEST_RUN TEST_DONE VALID
-+ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b f_odd f_odd_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b
++ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b
 
 * sequencer
 x_sequencer CLK RST_N EN TEST_EN TEST_SIGN TEST_RUN
@@ -31,7 +31,6 @@ x_drive_samp_a VDDA VSS VDDL l_samp_a samp_a samp_a_b vddl_off VSS phase_driver
 x_drive_hold_a VDDA VSS VDDL l_hold_a hold_a hold_a_b vddl_off VSS phase_driver
 x_drive_samp_b VDDA VSS VDDL l_samp_b samp_b samp_b_b vddl_off VSS phase_driver
 x_drive_hold_b VDDA VSS VDDL l_hold_b hold_b hold_b_b vddl_off VSS phase_driver
-x_drive_f_odd VDDA VSS VDDL l_f_odd f_odd f_odd_b vddl_off VSS phase_driver
 x_drive_bank_f VDDA VSS VDDL l_bank_f bank_f bank_f_b vddl_off VSS phase_driver
 x_drive_bank_a_p VDDA VSS VDDL l_bank_a_p bank_a_p bank_a_p_b vddl_off VSS phase_driver
 x_drive_bank_a_n VDDA VSS VDDL l_bank_a_n bank_a_n bank_a_n_b vddl_off VSS phase_driver

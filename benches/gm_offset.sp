@@ -60,12 +60,13 @@ x_drive_gm_sign vdda 0 vddl l_gm_sign gm_sign gm_sign_b vddl_off 0 phase_driver
 x_drive_int_cds vdda 0 vddl l_int_cds int_cds int_cds_b vddl_off 0 phase_driver
 x_drive_int_run vdda 0 vddl l_int_run int_run int_run_b vddl_off 0 phase_driver
 x_drive_int_rst vdda 0 vddl l_int_rst int_rst int_rst_b vddl_off 0 phase_driver
-x_drive_f_odd vdda 0 vddl l_f_odd f_odd f_odd_b vddl_off 0 phase_driver
+x_drive_hold_a vdda 0 vddl l_hold_a hold_a hold_a_b vddl_off 0 phase_driver
+x_drive_hold_b vdda 0 vddl l_hold_b hold_b hold_b_b vddl_off 0 phase_driver
 x_drive_enable vdda 0 vddl l_enable enable enable_b vddl_off 0 phase_driver
 x_bias vdda 0 enable enable_b ib_gm ib_int ib_hold bias
 x_gm vdda 0 ib_gm enable enable_b vcm f pm sum_p sum_n az az_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b gm
 x_int vdda 0 ib_int enable enable_b vcm sum_p sum_n int_p int_n int_cds int_cds_b int_run int_run_b int_rst int_rst_b integrator
-x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b bridge
+x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b hold_a hold_a_b hold_b hold_b_b bridge
 xn_hold_load ib_hold ib_hold 0 0 sg13_hv_nmos w=8u l=2u ng=2
 
 * pm load, stator pads, and the calibration step
@@ -89,12 +90,12 @@ set num_threads=1
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
+save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(hold_b)
 tran 10n 12.68u uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata gm_offset.dat v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(f_odd)
+wrdata gm_offset.dat v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(hold_b)
 .endc
 .end

@@ -334,8 +334,8 @@ def bench_gm_offset(folder):
     diff = np.interp(at, t, column(data, "v(int_p)")) - np.interp(at, t, column(data, "v(int_n)"))
     step = np.interp(at, t, column(data, "v(step)"))
     # odd samples integrate with the gm sign flipped, signal and offset alike;
-    # the parity is read inside phi3, clear of the F select's edge at slot 1
-    sign = np.where(np.interp(ends - 200e-9, t, column(data, "v(f_odd)")) > vdd / 2, -1.0, 1.0)
+    # the parity is read inside phi3 from the hold pair that drives F, clear of its edges
+    sign = np.where(np.interp(ends - 200e-9, t, column(data, "v(hold_b)")) > vdd / 2, -1.0, 1.0)
     moves = np.diff(diff) * sign[1:]
     applied = step[1:]
     driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]

@@ -105,7 +105,7 @@ def gm_deck(phase, header, netlist, gate_level=None):
               "vrefp refp_src 0 2.4", "rrefp refp_src refp 50", "vrefn refn_src 0 0.6", "rrefn refn_src refn 50",
               f"vvop vop 0 {VMID}", f"vvon von 0 {VMID}",
               "x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b "
-              "st_odd st_odd_b f_odd f_odd_b bridge",
+              "st_odd st_odd_b hold_a hold_a_b hold_b hold_b_b bridge",
               "x_test vdda 0 vcm f refp refn pm bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b "
               "bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b testcap",
               f"c1 s1 pm {C_SENSOR:g}", f"c2 s2 pm {C_SENSOR:g}", "csub pm 0 2p",

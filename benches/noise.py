@@ -259,7 +259,7 @@ PHASES = {
 }
 
 # even sample: F is VOP, pair A holds and pair B tracks
-FIXED = {"st_odd": 0, "f_odd": 0, "gm_sign": 1, "hold_a": 1, "samp_a": 0, "hold_b": 0, "samp_b": 1}
+FIXED = {"st_odd": 0, "gm_sign": 1, "hold_a": 1, "samp_a": 0, "hold_b": 0, "samp_b": 1}
 
 
 def controls(phase):
@@ -301,7 +301,7 @@ def deck(phase, header, netlist, gate_level=None, hold=False):
 
     lines += ["* bridge and bench sensor",
               "x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b "
-              "st_odd st_odd_b f_odd f_odd_b bridge",
+              "st_odd st_odd_b hold_a hold_a_b hold_b hold_b_b bridge",
               f"c1 s1 pm {C1:g}", f"c2 s2 pm {C2:g}", "csub pm 0 2p",
               "cpad_s1 s1 0 0.3p", "cpad_s2 s2 0 0.3p", "cpad_pm pm 0 0.3p",
               "x_wire_pm pm 0 cparasitic c=20f",

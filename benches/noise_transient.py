@@ -55,7 +55,7 @@ def phase3_windows(data, vdd):
     if count < 4:
         raise MeasureError("fewer than four phi3 windows")
     windows = list(zip(rising[:count], falling[:count]))
-    odd = np.interp([start for start, _ in windows], t, column(data, "v(f_odd)")) > vdd / 2
+    odd = np.interp([start for start, _ in windows], t, column(data, "v(hold_b)")) > vdd / 2
     return windows, np.where(odd, -1.0, 1.0)
 
 
@@ -146,12 +146,12 @@ c_next_n next_n 0 1p
 .model sample_switch sw vt={{vddl/2}} vh=0.05 ron=500 roff=1e12
 
 x_control vdda 0 vddl clk rst_n en test_en test_sign test_run test_done valid
-+ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b f_odd f_odd_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b laucap_control
++ az az_b pm_f pm_f_b st_f st_f_b st_even st_even_b st_odd st_odd_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b int_cds int_cds_b int_run int_run_b int_rst int_rst_b samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b bank_f bank_f_b bank_a_p bank_a_p_b bank_a_n bank_a_n_b bank_b_p bank_b_p_b bank_b_n bank_b_n_b test_mode test_mode_b enable enable_b laucap_control
 x_bias vdda 0 enable enable_b ib_gm ib_int ib_hold bias
 x_gm vdda 0 ib_gm enable enable_b vcm f pm_gm sum_p sum_n az az_b pl_f pl_f_b pl_pm pl_pm_b gm_int gm_int_b gm_sign gm_sign_b gm
 x_int vdda 0 ib_int enable enable_b vcm sum_p sum_n int_p int_n int_cds int_cds_b int_run int_run_b int_rst int_rst_b integrator
 x_hold vdda 0 ib_hold enable enable_b vcm int_p int_n vop von samp_a samp_a_b hold_a hold_a_b samp_b samp_b_b hold_b hold_b_b int_cds int_cds_b int_run int_run_b hold
-x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b f_odd f_odd_b bridge
+x_bridge vdda 0 refp refn vop von f pm s1 s2 st_f st_f_b pm_f pm_f_b st_even st_even_b st_odd st_odd_b hold_a hold_a_b hold_b hold_b_b bridge
 
 * wiring, as in the channel
 x_wire_sum_p sum_p 0 cparasitic c=10f
@@ -170,13 +170,13 @@ set num_threads=1
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(f_odd) v(gm_int) v(pl_pm)
+save v(vop) v(von) v(valid) v(hold_b) v(gm_int) v(pl_pm)
 tran 10n {stop:.6e} uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata noise_transient.dat v(vop) v(von) v(valid) v(f_odd) v(gm_int) v(pl_pm)
+wrdata noise_transient.dat v(vop) v(von) v(valid) v(hold_b) v(gm_int) v(pl_pm)
 .endc
 .end
 """

@@ -278,9 +278,8 @@ module laucap_seq (
   assign hold_a   = e_hold_a & l_hold_a;
   assign samp_b   = e_samp_b & l_samp_b;
   assign hold_b   = e_hold_b & l_hold_b;
-  // the F select moves at slot 1 with the new hold pair; in the slot-0 gap
-  // the hold stage has no feedback pair, and a swap there upset its common
-  // mode at the slow corner
+  // sample parity from slot 1; the channel's F select follows the hold pair
+  // controls, which give it a gap at every swap, so f_odd only shows the chop
   assign f_odd    = l_odd;
   assign bank_f   = e_bank_f & l_bank_f;
   assign bank_a_p = e_bank_a_p & l_bank_a_p;

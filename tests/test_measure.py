@@ -281,7 +281,7 @@ def offset_run(offset_per_sample, gain, step=1e-3, unchopped=0.0):
         "v(sum_p)": 1.5 + 2e-3 + diff * 1e-3,
         "v(sum_n)": 1.5 + 2e-3 - diff * 1e-3,
         "v(vcm)": np.full_like(t, 1.5),
-        "v(f_odd)": np.where(sample % 2 == 0, 3.3, 0.0),
+        "v(hold_b)": np.where(sample % 2 == 0, 3.3, 0.0),
     }
 
 
@@ -329,7 +329,7 @@ def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
 def test_gm_offset_undoes_the_sign_of_odd_samples(tmp_path, monkeypatch):
     # read without the parity, the alternating moves would average to nothing
     data = offset_run(1.35e-3, 2.7)
-    data["v(f_odd)"] = np.zeros_like(data["time"])
+    data["v(hold_b)"] = np.zeros_like(data["time"])
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
     monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")

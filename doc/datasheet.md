@@ -12,7 +12,17 @@ attached.
 
 ## Operation
 
-![Block diagram](datasheet_blocks.png)
+```
+ REFP REFN                                                phases at VDDA
+   |   |     S1, S2                                                          VOP
+ +--------+---------> sensor    +---------+   +-----+   +------------+   +---------+---->
+ | bridge |                     | Coff_gm |   |     |   | integrator |   |  hold   |
+ | switch |<--PM---------------+| plate   |-->| Gm  |==>| Cint, Coff |==>| A / B   |---->
+ +--------+   test banks,      || AZ, CM  |   |     |   | SC CMFB    |   | Miller  |  VON
+     ^        dummy (test)     |+---------+   +-----+   +------------+   +---------+
+     +---------- F = VOP on even samples, VON on odd samples, in phi1 -------------+
+ PTAT bias + start-up -> Gm, integrator, hold       sequencer (1.2 V) -> buffers -> level shifters
+```
 
 The reference steps on both stators of the sensor bridge once a sample, and
 the held output F is fed back to them as a common-mode term. A Gm stage
@@ -93,9 +103,9 @@ ELECTRICAL_CHARACTERISTICS
 | Event | Time after EN rises | Notes |
 |---|---|---|
 | Bias settled within 5 % | under 0.2 us | PTAT core with start-up, at every corner |
-| Integrator reset ends | about 4 us | one sample of synchroniser wait and two samples of reset |
-| Vo within 0.1 % of full scale | WAKEUP_RANGE | full-scale step from EN |
-| First VALID | VALID_AFTER_EN | seven samples after the reset; a count, the same at every corner |
+| Integrator reset ends | up to 3.75 us | up to one sample of wait for a boundary, then two samples of reset |
+| Vo within 0.1 % of full scale | WAKEUP_RANGE | full-scale step from EN, EN just after a boundary |
+| First VALID | 14.6 us | eight samples after the reset, with EN just after a boundary; a count of samples, the same at every corner |
 
 VALID is high from slot 43 to slot 63 of every sample once the channel has
 settled. The next stage samples VOP and VON while VALID is high, and holds
@@ -136,9 +146,13 @@ tester document.
 
 **Open sensor.** With the sensor absent in normal mode, the loop has no
 restoring force, and the integrator drifts until F reaches a rail and the
-stators leave their drive range. OPEN_SENSOR_DRIFT Taking EN low for one
-sample restores the channel, which settles again as after any wake-up.
-OPEN_SENSOR_RECOVERY
+stators leave their drive range. In the open-sensor run at typical
+(`make run-open-sensor`, schematic blocks with the extracted Gm core) Vo
+drifted by 0.47 mV a sample, which takes it to the edge of the drive range
+about 1.9 ms after the sensor is lost. Taking EN low for one sample restores
+the channel, because the wake-up reset clears the integrator. In that run Vo
+was back within 0.1 % of full scale of its earlier reading 9 samples after EN
+rose.
 
 **References.** REFP, REFN and VCM carry the stators' step charge at 800 kHz
 and must settle within a phase. The characteristics were simulated with 50

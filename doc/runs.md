@@ -7,14 +7,74 @@ a run says "extracted core", and the schematic elsewhere.
 
 ## Runs of the present tree
 
-The present tree has the drawn Gm core, Cint 4.5 pF a side, a two-sample
-wake-up reset with VALID seven samples after it, the Gm output gate open for
-slots 21 to 41 and 43 to 63, the F select at slot 1, the VDDL detector and the
-PM switch at 1 / 2.4 um. The runs below were made on it, each with `-j 1` per
-run and often beside other runs; channel transients took 19 to 25 minutes of
-one core that way.
+The present tree adds to the one below the channel model and its bench, the
+test sequencer with synchronisers on every test pin, its self-checking bench,
+reset test and OpenROAD flow, VALID eight samples after the reset instead of
+seven, and the stators resting on the references in test mode. The analog
+blocks are unchanged. The runs below were made on it, each with `-j 1`, and
+most beside other runs.
 
 ### Sign-off run of CI
+
+CI_RUN
+
+### Test mode, VALID and the open sensor
+
+| Run | Command | Figures |
+|---|---|---|
+| testmode-typ | `signoff sim signoff/laucap.toml testmode --corner typ` (first step of 12 samples) | gain_error_pct 0.167, reading_error_mv 0.392, offset_mv -0.092, Vo 180.20 / -180.38 mV, L 0.88, hold CM offset 5.74 mV |
+| testmode-uncoupled | `make run-testmode-uncoupled` (first step of 12 samples) | gain_error_pct 0.163, reading_error_mv 0.378, offset_mv -0.085, Vo 180.20 / -180.37 mV, L 0.70, hold CM offset 5.74 mV |
+| channel-weak-crossing | `signoff sim signoff/laucap.toml channel --corner slow --at vdd=3.0 --at temp=125` | gain_error_pct 0.290, reading_error_mv 0.968, offset_mv 0.393, wakeup_us 13.75, valid_after_en_us 14.60, valid_error_mv 0.0074, power_mw 0.572, L 0.69, hold CM offset 36.3 mV |
+| open-sensor | `make run-open-sensor` | Vo 180.19 mV before the opening, drift 0.466 mV a sample (15.6 mV over the 24 samples open), back within 0.1 % of full scale 9 samples after EN rose (limit 16), Vo 180.28 mV after |
+
+With the stators on the references, the test-mode pair is 0.004 % apart
+against the 0.05 % that the design review asks. With VALID eight samples
+after the reset, the first VALID at the weak crossing marks a Vo 0.007 mV
+from its settled value, inside the 0.225 mV that VALID stands for. The
+open-sensor run keeps the sensor off for 24 samples, not 2 ms, because 2 ms
+of the whole channel would take about 19 hours of one core. At the rate it
+showed, Vo would move about 0.75 V in 2 ms and reach the edge of the stators'
+drive range after about 1.9 ms. The recovery after EN does not depend on how
+far Vo had drifted, because the wake-up reset clears the integrator.
+
+### Model, logic and flow
+
+| Run | Command | Figures |
+|---|---|---|
+| model-typ | `signoff sim signoff/laucap.toml model --corner typ` | agreement_pct 0.146, nonlinearity_pct 7.2e-7, 525 s of CPU |
+| logic | `signoff sim signoff/laucap.toml logic --corner typ` | failures 0 (about 471,000 checks), unknown_outputs 0 |
+| logic fault | the logic bench on a copy with `tests/faults/logic_phi1_length.patch` | failures 99637 |
+| flow | `signoff sim signoff/laucap.toml flow --corner typ` on the sequencer before the test sequence | setup_slack_ns 3.205, hold_slack_ns 0.114, route_violations 0, power_uw 141 (fast Liberty, vectorless), 2.9 minutes of CPU, 253 cells on a 134.3 um square die |
+| flow | the same on the sequencer with the test sequence | setup_slack_ns 3.227, hold_slack_ns 0.114, route_violations 0, power_uw 173, 330 cells on a 149.9 um square die |
+
+### Transient tolerance and matrix solver
+
+To cut the CI time, the transients were tried with other simulator settings,
+each on a copy of signoff/laucap.toml with only its options changed.
+
+| Run | Setting | CPU | Figures |
+|---|---|---|---|
+| channel at typ | reltol 1e-3 | 11.5 min | gain_error_pct 0.050, Vo 225.30 / 180.09 / -180.08 mV |
+| channel at typ | reltol 1e-4 (the configuration's, sign-off run of CI at 553d80b) | about 20 min | gain_error_pct 0.176, Vo 225.53 / 180.27 / -180.35 mV |
+| channel at typ | reltol 2e-4 | 20.0 min | gain_error_pct 0.149, Vo 225.28 / 180.24 / -180.28 mV |
+| channel at typ | reltol 1e-5 | 40.4 min | gain_error_pct 0.200, Vo 225.46 / 180.41 / -180.29 mV |
+| gm_offset at typ, nominal | reltol 1e-4, sparse | 238 s | offset_mv 0.0439, gain_per_sample 4.245 |
+| gm_offset at typ, nominal | reltol 1e-4, KLU | 220 s | offset_mv 0.0450, gain_per_sample 4.144 |
+| gm_offset at typ, nominal | reltol 2e-4 | 213 s | offset_mv 0.0065, gain_per_sample 4.124 |
+
+Only reltol 1e-3 was much faster, and it moved Vo by up to 0.32 mV from the
+1e-5 reference and read the gain error 0.15 % low. The configuration keeps
+1e-4, which lies within 0.14 mV of the reference.
+
+## Runs before the model and the test sequencer
+
+These runs were made on the tree before, with VALID seven samples after the
+reset and the stators at F in test mode, each with `-j 1` per run and often
+beside other runs; channel transients took 19 to 25 minutes of one core that
+way. Where they give the present tree's analog figures, the sign-off run of
+CI above repeats them.
+
+### Sign-off run of CI before the model
 
 `/usr/bin/time -v bash .ci/run` in a clean clone of commit 553d80b, with the
 shared documents beside it, HOME set to an empty folder and CI=true, on 8

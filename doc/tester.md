@@ -28,8 +28,9 @@ so the references need no trim.
 
 1. Power-up with RST_N and EN low. After 1 ms, IDDA is the power-down current.
 2. RST_N high, EN high with TEST_EN high and TEST_SIGN high. VALID must rise
-   between 13 and 14 us after EN (two samples of reset and seven of settling,
-   plus the synchroniser). IDDA is then the active current.
+   13.3 to 14.6 us after EN (two samples of reset and eight of settling,
+   after a wait of up to one sample for the next boundary). IDDA is then the
+   active current.
 3. By-pin test: with TEST_SIGN high, wait 16 samples and average VOP - VON
    over the next 48 samples at VALID. Set TEST_SIGN low and repeat. Half of
    each average is Vo+ and Vo-.
@@ -54,7 +55,7 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 |---|---|---|---|
 | Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C; 0.081 uA at fast, 3.6 V, 125 C |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
-| VALID after EN | 13 to 14 us | wake-up at most 40 us | 13.34 us at every corner (a count of samples) |
+| VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
 | Test gain error | at most 0.9 % | 1 % in both modes | 0.315 / 0.345 / 0.401 % at typical / slow / fast; 0.046 to 0.342 % over three mismatch seeds |
 | Offset | within ±2.0 mV | reading error at most 4.5 mV | within ±0.4 mV at the corners (from the test-mode staircase runs) |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
