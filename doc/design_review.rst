@@ -186,12 +186,15 @@ covering test is part of later work, the table says so.
      - minor
      - The Gm output gate is open for slots 21 to 41 and 43 to 63, and
        gm_sign changes at slot 42 with the gate open on both sides. The F
-       select was moved into the slot-0 gap, which upset the hold stage at
-       the slow corner (2.71 mV of reading error), because neither hold pair
-       is in feedback there; it moves at slot 1 again, where the brief
-       current between VOP and VON ends within phi1.
-     - ``channel`` and ``testmode`` rows at every corner; the slot-0 run is
-       in the notes on design failures.
+       select was first moved into the slot-0 gap, which upset the hold stage
+       at the slow corner (2.71 mV of reading error), because neither hold
+       pair is in feedback there. Each F gate now follows the control of the
+       hold pair that drives its output, so the old gate opens at the sample
+       boundary and the new one closes at slot 1 with the new pair.
+     - ``channel`` and ``testmode`` rows at every corner (sign-off run of
+       CI); the channel at slow read 0.348 % of gain error with the split
+       select against 0.226 % with one control (recorded runs). The slot-0
+       run and the split select are in the notes on design failures.
    * - R15
      - gm_sign toggled twice a sample while the channel was disabled, most
        of the 0.312 uA of power-down current at fast.
