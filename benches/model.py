@@ -30,12 +30,11 @@ PROBE = 100e3
 HOLD_RESISTANCE = 1e10
 
 # channel run: EN is high before the first sample boundary, which starts two
-# samples of reset; the settling residue only has to sit well inside the 1 %
-# of the agreement row
+# samples of reset
 EN_AT = 500e-9
 FIRST_BOUNDARY = 1406.25e-9
 WAKE_SAMPLES = 2
-SETTLING = 5e-4
+SETTLING = 1e-4
 RESIDUE_MARGIN = 0.1
 FEWEST_SAMPLES_AFTER_EN = 8
 MOST_SAMPLES_AFTER_EN = 20

@@ -259,12 +259,12 @@ def test_a_short_channel_run_fails(tmp_path):
 # run length
 
 def test_run_length_follows_the_loop_gain():
-    # two samples of reset, ceil(ln 5e-4 / ln(|1 - L| + 0.1)) running ones, then the pair
-    assert bench.run_length(0.77) == 11
-    assert bench.run_length(1.117) == 9
-    assert bench.run_length(0.931) == 9
+    # two samples of reset, ceil(ln 1e-4 / ln(|1 - L| + 0.1)) running ones, then the pair
+    assert bench.run_length(0.77) == 13
+    assert bench.run_length(1.117) == 11
+    assert bench.run_length(0.931) == 10
     assert bench.run_length(1.0) == 8
-    assert bench.run_length(1.3) == 13
+    assert bench.run_length(1.3) == 15
 
 
 @pytest.mark.parametrize("loop_gain", [0.0, 2.0, 1.6, 0.4, 1.95])
