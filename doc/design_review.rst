@@ -44,7 +44,7 @@ covering test is part of later work, the table says so.
        0.557 at typical, 0.459 to 0.676 over the corners on the first cut.
        That estimate wanders with the hold stage's common mode, so the
        ``model`` bench now prints L from its block runs at every corner
-       (MODEL_L in the sign-off run of CI); the test banks and the dummy keep
+       (0.93 / 0.77 / 1.12 at typical, slow and fast in the sign-off run of CI); the test banks and the dummy keep
        C_PM, and so L, the same in test mode.
    * - R3
      - Feeding back only VOP let the hold stage's common-mode error reach Vo
@@ -225,7 +225,7 @@ covering test is part of later work, the table says so.
        datasheet.
      - ``channel`` ``wakeup_us`` at every corner (11.3 / 13.8 / 12.5 us at
        typical, slow and fast in the recorded runs); ``flow`` prints
-       ``power_uw`` (FLOW_POWER uW at the fast Liberty corner, vectorless), which
+       ``power_uw`` (174 uW at the fast Liberty corner, vectorless), which
        the datasheet adds to ``power_mw``.
    * - R18
      - TEST_EN and TEST_SIGN were taken raw at the sample boundary, so a pin
@@ -249,3 +249,10 @@ covering test is part of later work, the table says so.
        phase drivers of its blocks; the loops bench runs three small decks
        in place of one that needed gmin stepping.
      - The CPU and wall time of a whole CI run are in the recorded runs.
+       After the model, test sequencer and flow joined, one run took 47 min 31 s on
+       8 cores and 249 minutes of CPU, over the 30 minutes and 200
+       minutes asked, and both stand on the pending list. The model bench
+       adds one channel transient at each corner, and its planted fault
+       three more after every other check. Faster simulator settings were
+       tried (reltol 1e-3, 2e-4, the KLU solver): only reltol 1e-3 was much
+       faster, and it read the gain error 0.15 % low, so it was not taken.

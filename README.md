@@ -29,47 +29,55 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit 553d80b, with the shared documents beside it, an empty HOME and
+tree (commit eefa460, with the shared documents beside it, an empty HOME and
 CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
-loads; signoff's table calls such a mixed netlist "the schematic". The noise
-row is an estimate from per-phase .noise. The recorded runs beside CI are in
-`doc/runs.md`.
+loads; signoff's table calls such a mixed netlist "the schematic". The
+datasheet (`doc/datasheet.md`) gives the same rows with their conditions, and
+the recorded runs beside CI are in `doc/runs.md`.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Gain error, normal mode | at most 1 % | 0.176 % | 0.226 % | 0.326 % |
-| Gain error, test mode by pins | at most 1 % | 0.315 % | 0.345 % | 0.401 % |
-| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.534 mV | 0.885 mV | 0.611 mV |
-| Wake-up from EN to 0.1 % of full scale, full-scale step | at most 40 us | 11.25 us | 13.76 us | 12.50 us |
-| Active power (sequencer not included) | at most 1.5 mW (typical) | 0.590 mW | 0.401 mW | 0.931 mW |
-| Power-down current at 3.6 V, 125 C | at most 2 uA (fast) | | | 0.081 uA |
-| Power-down current with VDDL at 0 V | at most 2 uA (fast) | | | 0.058 uA |
-| Output noise at 125 C, estimate | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | |
-| Gm residual offset, worst of 20 seeds | at most 0.5 mV (typical) | 0.268 mV | | |
-| Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 |
-| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 |
-| Gm auto-zero loop phase margin | at least 60 deg | 98.2 | 98.8 | 98.7 |
-| Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us |
-| Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.5 uS |
-| Nonlinearity, model agreement, logic bench and flow | | not built yet | | |
+| Row | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Gain error, normal mode | at most 1 % | 0.201 % | 0.348 % | 0.132 % | channel, extracted core |
+| Gain error, test mode by pins | at most 1 % | 0.180 % | 0.313 % | 0.281 % | testmode, extracted core |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.390 mV | 0.866 mV | 0.246 mV | channel, extracted core |
+| Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
+| Model against transistors at dC/C = 0.2 | at most 1 % | 0.192 % | 0.316 % | 0.386 % | model and channel, extracted core |
+| Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate from per-phase .noise |
+| Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.128 mV | | | gm_offset, transistors |
+| Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.01 us | 12.50 us | 15.00 us | channel, extracted core |
+| Active power (sequencer not included) | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | channel, extracted core |
+| Power-down current at 3.6 V, 125 C | at most 2 uA, fast | | | 0.080 uA | powerdown, schematic |
+| Power-down current with VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | powerdown, schematic |
+| Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 | loops, transistors |
+| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 | loops, transistors |
+| Gm auto-zero loop phase margin | at least 60 deg | 98.2 | 98.8 | 98.7 | loops, transistors |
+| Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us | bias, transistors |
+| Sequencer testbench failures | 0 | 0 | | | logic, RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Setup / hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.186 / 0.115 ns | | | flow, routed |
+| Violations after detailed routing | 0 | 0 | | | flow, routed |
+| Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.2 uS | gm.toml, extracted |
 
-Beside the rows, the channel read Vo = 225.53, 180.27 and -180.35 mV at
-dC/C = +0.25, +0.2 and -0.2 at typical. VALID first rises 13.34 us after EN,
-when Vo is within 0.11 / 0.19 / 0.10 mV of its settled value (the full scale's
-0.1 % is 0.225 mV). The hold stage's common-mode offset, which the chop keeps
-out of Vo, was 5.6 / 8.2 / 10.0 mV. The Gm stage's common-mode loop had 99.0 /
-101.0 / 95.6 deg of phase margin and held the summing nodes within 14.3 mV of
-VCM over the 20 offset seeds. The drawn Gm core is 115.4 um by 103.6 um, passes
-DRC and LVS, and the planted layout fault (one load finger on the wrong side)
-is caught by LVS. The planted circuit fault (the hold stage's Miller
-capacitors as one 0.1 pF unit) is caught by the loops bench.
+Beside the rows, the channel read Vo = 225.33 / 180.33 / -180.38 mV at dC/C = +0.25, +0.2 and -0.2
+at typical, and VALID first rose 14.59 us after EN, when Vo was
+within 0.09 / 0.18 / 0.21 mV of its settled value (the full scale's 0.1 % is 0.225 mV).
+The model reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design
+window of 0.4 to 1.5. The sequencer's routed flow put its power at 174 uW
+(fast Liberty, vectorless), which the datasheet adds to the channel's
+power. The drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the
+planted layout fault (one load finger on the wrong side) is caught by LVS.
+The planted circuit fault in the hold stage's Miller capacitors is caught by
+the loops bench, and the planted logic fault (phi1 decoded one period long)
+by the logic testbench. The planted fault that must move a figure of the
+model (the hold stage's output sources at a quarter of their current) is not
+caught by sign-off and stands on the pending list: its model agreement fails
+at typical, but its channel does not settle at slow.
 
-That CI run took 27 min 45 s on 8 cores and 188 minutes of CPU, over the 140
-minutes that the simulation budget allows this step; the pending list holds
-it. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for `laucap`, 16
-of 23 rows met and the rest on the pending list.
+That CI run took 47 min 31 s on 8 cores and 249 minutes of CPU, against the
+30 minutes and 200 minutes that the simulation budget asks; the pending list
+holds both. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN (all 23 rows met, the model fault's catch open) for `laucap`.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 

@@ -6,7 +6,8 @@ built for the accelerometer of a duty-cycled sensor chip on IHP SG13G2. The
 analog part runs from a 3.0 to 3.6 V supply on sg13_hv devices, and the phase
 and test sequencer from a 1.08 to 1.32 V supply on sg13g2_stdcell. The channel
 samples at 800 kHz from a 25.6 MHz clock, reads ±0.25 dC/C as ±225 mV with a
-0.9 V reference, and has an output noise under 1 uV/rtHz at 125 C. A test
+0.9 V reference, and its output noise, estimated from per-phase .noise, is
+under 1 uV/rtHz at 125 C. A test
 mode on cap_cmim capacitors lets a tester check its gain with no sensor
 attached.
 
@@ -51,7 +52,10 @@ the first sinc notch of the boxcar lies at 2.33 MHz.
 
 Every phase edge has a half-period (19.5 ns) gap. At the end of phi1 the
 auto-zero switch opens first, then the PM switch, and the stators leave F
-last. Between phi2 and phi3 the plate leaves F before it joins PM.
+last. Between phi2 and phi3 the plate leaves F before it joins PM. The gates
+that put F on VOP or VON follow the hold pair that drives each output, so the
+old one opens at the sample boundary and the new one closes half a period
+later, and VOP and VON are never joined through F.
 
 ## Pins
 
@@ -96,7 +100,57 @@ The sensor's C1 + C2 sets the loop gain together with the PM capacitance.
 The loop converges for any L between 0 and 2 and is designed for 0.4 to 1.5,
 so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
 
-ELECTRICAL_CHARACTERISTICS
+## Electrical characteristics
+
+Every figure below comes from the sign-off run of CI named in the project's
+runs record (commit eefa460), at the corners of the specification: typical (tt,
+3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
+3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
+source column says what was simulated: "extracted" is the whole channel in
+ngspice with the Gm core extracted from its layout and the other blocks as
+schematics with estimated wire loads, "transistors" a bench of blocks at
+transistor level, "model" the Python model of the channel with parameters
+from block runs at the same corner, and "estimate" the per-phase .noise
+estimate, since ngspice has no periodic noise analysis.
+
+| Parameter | Conditions | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|
+| Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.201 % | 0.348 % | 0.132 % | extracted |
+| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.180 % | 0.313 % | 0.281 % | extracted |
+| Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.390 mV | 0.866 mV | 0.246 mV | extracted |
+| Offset | (Vo(+0.2) + Vo(-0.2))/2 | | -0.028 mV | 0.154 mV | 0.008 mV | extracted |
+| Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
+| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.192 % | 0.316 % | 0.386 % | model and extracted |
+| Loop gain L | from block runs | 0.4 to 1.5 (design window) | 0.93 | 0.77 | 1.12 | model |
+| Output noise | 10 Hz to 1 kHz, 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate |
+| Gm residual offset | worst of 20 fixed seeds | at most 0.5 mV, typical | 0.128 mV | | | transistors |
+| Wake-up | EN to Vo within 0.1 % of full scale, full-scale step | at most 40 us | 10.01 us | 12.50 us | 15.00 us | extracted |
+| First VALID after EN | EN 2 ns after a sample boundary | | 14.59 us | 14.59 us | 14.59 us | extracted |
+| Vo error at the first VALID | against the settled Vo | 0.225 mV (0.1 % of full scale) | 0.087 mV | 0.180 mV | 0.210 mV | extracted |
+| Active power, channel | VDDA and VDDL, converting | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | extracted |
+| Active power, sequencer | 25.6 MHz, vectorless, fast Liberty | | 174 uW | | | routed flow |
+| Power-down current | EN low, from VDDA | at most 2 uA, fast | | | 0.080 uA | extracted |
+| Power-down current, VDDL absent | VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | extracted |
+| Integrator phase margin, differential / CMFB | real load | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 | transistors |
+| Hold phase margin, differential / CMFB | real load | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 | transistors |
+| Gm auto-zero loop phase margin | | at least 60 deg | 98.2 | 98.8 | 98.7 | transistors |
+| Bias start-up | to 5 % of final, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us | transistors |
+| Sequencer setup / hold slack | routed, slow and fast Liberty, 5 % derate | at least 0 ns | 3.186 / 0.115 ns | | | routed flow |
+| Sequencer routing violations | DRC and antenna after detailed routing | 0 | 0 | | | routed flow |
+
+The channel's active power leaves out the sequencer, because d_cosim draws no
+supply current. The flow's figure for the sequencer is vectorless and taken
+at the fast Liberty corner (1.32 V, -40 C), so it bounds the logic's share
+from above: 0.174 mW, which brings the typical total to 0.764 mW.
+The noise at slow and 125 C splits into the hold stage (0.739), the Gm
+stage (0.250), PM kT/C (0.122) and the plate's kT/C (0.015), all
+in uV/rtHz.
+
+![Vo and its error from the model, with the transistor points](model_typ.png)
+
+![Output noise contributors](noise_slow_125.png)
+
+![Wake-up and staircase of the channel at typical](channel_typ.png)
 
 ## Timing
 
@@ -104,7 +158,7 @@ ELECTRICAL_CHARACTERISTICS
 |---|---|---|
 | Bias settled within 5 % | under 0.2 us | PTAT core with start-up, at every corner |
 | Integrator reset ends | up to 3.75 us | up to one sample of wait for a boundary, then two samples of reset |
-| Vo within 0.1 % of full scale | WAKEUP_RANGE | full-scale step from EN, EN just after a boundary |
+| Vo within 0.1 % of full scale | 10.0 to 15.0 us | full-scale step from EN, EN just after a boundary |
 | First VALID | 14.6 us | eight samples after the reset, with EN just after a boundary; a count of samples, the same at every corner |
 
 VALID is high from slot 43 to slot 63 of every sample once the channel has
@@ -124,8 +178,9 @@ EN is low; stop CLK to save its power as well.
 
 ## Test modes
 
-With TEST_EN high, S1 and S2 stop stepping, and the test banks take the
-stators' place on PM. Bank A holds six 200 fF cap_cmim units and bank B
+With TEST_EN high, S1 and S2 stop stepping and rest on the references (S1 on
+REFP, S2 on REFN), so pin and bond-wire coupling from the stators to PM only
+adds a fixed capacitance, and the test banks take the stators' place on PM. Bank A holds six 200 fF cap_cmim units and bank B
 four, so C1 + C2 is 2 pF as with the sensor and dC/C is exactly 0.2. A 2 pF
 dummy stands in for the proof mass's capacitance to substrate, so the loop
 gain is the same as in normal mode.
@@ -137,8 +192,8 @@ gain is the same as in normal mode.
 
 The sequenced test starts at the first sample boundary after the wake-up, so
 every one of its samples is read while VALID is high. TEST_RUN falling clears
-the sequence at once, and EN or TEST_EN falling clears it at the next
-boundary; the banks then follow TEST_SIGN. After the 128 samples the banks
+the sequence and TEST_DONE at once, and EN or TEST_EN falling clears both at
+the next boundary; the banks then follow TEST_SIGN. After the 128 samples the banks
 stay at -dC until TEST_RUN falls. The production test procedure is in the
 tester document.
 
@@ -161,7 +216,7 @@ ohm in series with each.
 **Output.** VOP and VON are driven by the hold stage only in their own
 samples and move at every phase 1. Read them only while VALID is high, and
 average an even and an odd sample, or the hold stage's common-mode offset
-(up to HOLD_CM mV) appears in single samples with alternating sign.
+(up to 10 mV) appears in single samples with alternating sign.
 
 **Layout.** The Gm core is drawn and extracted. Route PM as a short, shielded
 net: every femtofarad on it lowers the loop gain, and coupling from a stator

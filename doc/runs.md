@@ -16,7 +16,28 @@ most beside other runs.
 
 ### Sign-off run of CI
 
-CI_RUN
+`/usr/bin/time -v bash .ci/run` in a clean clone of commit eefa460, with the
+shared documents beside it, HOME set to an empty folder and CI=true, on 8
+cores with nothing else running: exit status 0, 47 min 31 s of wall time and
+249 minutes of CPU (14,820 s user, 87 s system). `make test` passed 167
+tests. `signoff run signoff/gm.toml` ended SIGNOFF PASS. `signoff run
+signoff/laucap.toml` met all 23 rows in 1684 s and ended SIGNOFF OPEN: the
+planted Miller-capacitor and logic faults were caught, and the model fault
+was not (its bench stopped at slow, where the faulty channel's last pairs
+were 49 mV apart), which stands on the pending list. The faults took 1119 s
+after the rows. Its figures are in the README's table and the datasheet; beside them it gave:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| channel | typ / slow / fast | Vo at +0.25 225.33 / 225.91 / 225.23 mV, at +0.2 180.33 / 180.82 / 180.24 mV, at -0.2 -180.38 / -180.51 / -180.22 mV; offset_mv -0.028 / 0.154 / 0.008; valid_after_en_us 14.59; valid_error_mv 0.087 / 0.180 / 0.210; L 0.77 / 0.74 / 1.12; hold CM offset 5.5 / 10.1 / 10.0 mV |
+| testmode | typ / slow / fast | reading_error_mv 0.335 / 0.686 / 0.581, offset_mv 0.011 / 0.122 / -0.075 |
+| model | typ / slow / fast | transistor Vo 180.34 / 180.57 / 180.70 mV against the model's 180.00; last pairs 27 / 152 / 60 uV apart; L 0.931 / 0.769 / 1.117; model noise 0.42 / 0.38 / 0.44 uV/rtHz |
+| flow | (its own slow and fast corners) | setup 3.186 ns, hold 0.115 ns, 0 violations, 174 uW at the fast Liberty corner, vectorless |
+| logic | typ | failures 0, unknown_outputs 0 |
+
+An earlier CI run of commit f39f512, before the split F select and with
+recorded runs beside it, met the same 23 rows in 58 min 15 s and 267 minutes
+of CPU; there the model fault's bench also stopped at slow.
 
 ### Test mode, VALID and the open sensor
 

@@ -56,17 +56,20 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 | Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C; 0.081 uA at fast, 3.6 V, 125 C |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
 | VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
-| Test gain error | at most 0.9 % | 1 % in both modes | 0.315 / 0.345 / 0.401 % at typical / slow / fast; 0.046 to 0.342 % over three mismatch seeds |
-| Offset | within ±2.0 mV | reading error at most 4.5 mV | within ±0.4 mV at the corners (from the test-mode staircase runs) |
+| Test gain error | at most 0.9 % | 1 % in both modes | 0.180 % / 0.313 % / 0.281 % % at typical / slow / fast |
+| Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.011 / 0.122 / -0.075 mV at typical / slow / fast |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
 
-The guard bands come from the corner and mismatch runs of the channel and of
-its test mode (the project's runs record). The normal-mode gain error was
-never more than 0.017 % above the test-mode gain error at any corner or seed
-run, and the tester adds about 0.07 % (Vref read to 0.1 mV, VOP - VON read to
-50 uV, and the output noise of about 0.5 mV rms a sample averaged over 48
-samples). A test gain error of at most 0.9 % therefore holds the normal-mode
-gain error within 1 %. The offset limit leaves 2.0 mV of the 4.5 mV reading
+The guard bands come from the corner runs of the channel and of its test mode
+in the sign-off run of CI (the project's runs record). The normal-mode gain
+error was at most 0.035 % above the test-mode gain error at any corner, and the
+tester adds about 0.07 % (Vref read to 0.1 mV, VOP - VON read to 50 uV, and
+the output noise of about 0.5 mV rms a sample averaged over 48 samples). A
+test gain error of at most 0.9 % therefore holds the normal-mode gain error
+within 1 %. The mismatch runs of three seeds (`make run-mismatch`) were made
+on the earlier test mode, with the stators at F, where they gave 0.046 to
+0.342 % of test-mode gain error against 0.063 to 0.187 % in normal mode; they
+were not repeated on the present test mode. The offset limit leaves 2.0 mV of the 4.5 mV reading
 error for gain at full scale (0.9 % of 225 mV) and the rest for the tester.
 The power-down current rises about fivefold from 25 C to 125 C at the fast
 corner, so 0.3 uA at sort holds 2 uA at 125 C with margin. The active current
