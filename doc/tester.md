@@ -53,10 +53,10 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 
 | Test | Limit at sort | Specification | Design spread |
 |---|---|---|---|
-| Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C; 0.081 uA at fast, 3.6 V, 125 C |
+| Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C; 0.080 uA at fast, 3.6 V, 125 C |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
 | VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
-| Test gain error | at most 0.9 % | 1 % in both modes | 0.180 % / 0.313 % / 0.281 % % at typical / slow / fast |
+| Test gain error | at most 0.9 % | 1 % in both modes | 0.180 / 0.313 / 0.281 % at typical / slow / fast |
 | Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.011 / 0.122 / -0.075 mV at typical / slow / fast |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
 
