@@ -53,7 +53,7 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 
 | Test | Limit at sort | Specification | Design spread |
 |---|---|---|---|
-| Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C; 0.080 uA at fast, 3.6 V, 125 C |
+| Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C (recorded run); 0.080 uA at fast, 3.6 V, 125 C (sign-off run of CI) |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
 | VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
 | Test gain error | at most 0.9 % | 1 % in both modes | 0.180 / 0.313 / 0.281 % at typical / slow / fast |
