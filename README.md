@@ -142,6 +142,8 @@ corners and the planted layout fault (about a minute):
     signoff run signoff/gm.toml
 
 `make signoff` runs the channel's sign-off, and `bash .ci/run` what CI runs.
+The plots in `doc/` are made by `scripts/plot_*.py` from a run's folder, and
+need matplotlib.
 
 Recorded runs, which CI does not make (their figures are in `doc/runs.md`):
 

@@ -68,6 +68,19 @@ far Vo had drifted, because the wake-up reset clears the integrator.
 | flow | `signoff sim signoff/laucap.toml flow --corner typ` on the sequencer before the test sequence | setup_slack_ns 3.205, hold_slack_ns 0.114, route_violations 0, power_uw 141 (fast Liberty, vectorless), 2.9 minutes of CPU, 253 cells on a 134.3 um square die |
 | flow | the same on the sequencer with the test sequence | setup_slack_ns 3.227, hold_slack_ns 0.114, route_violations 0, power_uw 173, 330 cells on a 149.9 um square die |
 
+### Model fault candidates
+
+Each was run as `signoff sim signoff/laucap.toml model --corner typ,slow,fast`
+on a copy of the tree with the hold stage's output sources narrowed. The
+model bench fails a run whose last two pairs of samples differ by more than
+0.4 mV, and sign-off counts such an error as no catch.
+
+| Output sources | typ | slow | fast |
+|---|---|---|---|
+| a quarter (7.6 um, the planted fault) | agreement 1.39 % (before the split F select) | not settled, 86 mV (CI of f39f512) and 49 mV (CI of eefa460) | in the CI runs, not reached as a catch |
+| a third (10.4 um) | the hold noise deck's operating point needed ngspice's transient fallback | not settled, 0.92 mV | agreement 0.384 % |
+| a half (15.2 um) | agreement 0.214 % | agreement 0.194 % | agreement 0.391 % |
+
 ### Transient tolerance and matrix solver
 
 To cut the CI time, the transients were tried with other simulator settings,
