@@ -78,8 +78,8 @@ model bench fails a run whose last two pairs of samples differ by more than
 | Output sources | typ | slow | fast |
 |---|---|---|---|
 | a quarter (7.6 um, the planted fault) | agreement 1.39 % with one F control, 1.098 % in the CI of eefa460 | not settled: 86 mV apart in the CI of f39f512, 49 mV in the CI of eefa460 | agreement 0.279 % in the CI of eefa460 |
-| a third (10.4 um), with one F control | the hold noise deck's operating point needed ngspice's transient fallback | not settled, 0.92 mV | agreement 0.384 % |
-| a half (15.2 um), with one F control | agreement 0.214 % | agreement 0.194 % | agreement 0.391 % |
+| a third (10.4 um) | the hold noise deck's operating point needed ngspice's transient fallback | not settled, 0.92 mV | agreement 0.384 % |
+| a half (15.2 um) | agreement 0.214 % | agreement 0.194 % | agreement 0.391 % |
 
 ### Transient tolerance and matrix solver
 
