@@ -76,8 +76,9 @@ caught by sign-off and stands on the pending list: its model agreement fails
 at typical, but its channel does not settle at slow.
 
 That CI run took 47 min 31 s on 8 cores and 249 minutes of CPU, against the
-30 minutes and 200 minutes that the simulation budget asks; the pending list
-holds both. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN (all 23 rows met, the model fault's catch open) for `laucap`.
+30 minutes and 200 minutes that the simulation budget asks. At 249 minutes
+of CPU a 2-core machine would need about 125 minutes, past the 120 that a CI
+run may take; the pending list holds this. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN (all 23 rows met, the model fault's catch open) for `laucap`.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -108,6 +109,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending` with its reason.
 
 ## Use
+
+The run times below are those of the recorded runs in `doc/runs.md`, on one
+core each.
 
 The main job, the whole channel converting the bench sensor at the typical
 corner from EN, printing Vo at each step and its figures (about 20 minutes of
