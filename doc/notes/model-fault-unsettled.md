@@ -8,9 +8,9 @@ so the bench stops with an error there, and sign-off counts an error at any
 corner as no catch.
 
 Cause: with a quarter of the current the hold stage slews the charge of S1, S2
-and PM at the start of phi1 so slowly at slow that the loop no longer settles
-to a steady pair; the slip moves the figure only while the loop still
-settles.
+and PM at the start of phi1 (at typical VOP was still 2.6 mV off its held
+value when PM was released). Why the loop stops settling at slow rather than
+only reading a larger error was not traced.
 
 Tried: a half and a third of the current. The half settled everywhere but gave
 at most 0.39 %; the third did not settle at slow either (runs record, model
@@ -24,4 +24,4 @@ Shortening the model bench's channel run to settle to 5e-4 instead of 1e-4
 left the fast corner's last two pairs 0.35 mV apart in the CI run of f39f512,
 near the 0.4 mV settled check. The run length went back to 1e-4 (13 / 10 / 11
 samples after the first boundary at slow / typical / fast by the model's L),
-and the CI run of eefa460 read 27 / 152 / 60 uV.
+and the CI run of eefa460 read 27 / 152 / 60 uV at typical / slow / fast.
