@@ -76,6 +76,8 @@ set num_threads=1
 * ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
 * the time points at every switch edge; the clocked logic needs no tighter
 set xtrtol=7
+* the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
+option chgtol=1e-13
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)

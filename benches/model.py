@@ -15,7 +15,7 @@ from benches.measure import MeasureError
 from benches import noise
 from benches.noise import controls, read_scalars, read_spectrum, run_deck
 from model import parameters
-from model.channel import Channel, ModelError, nonlinearity_pct, settled_reading
+from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct, settled_reading
 
 VMID = 1.5
 VREF = 0.9
@@ -42,6 +42,8 @@ FEWEST_READINGS = 6
 # the loop settles far below this, but reltol 1e-4 and the hold stage's common mode
 # leave up to a few tenths of a millivolt of wander between pairs
 SETTLED = 0.4e-3
+# a run that is still creeping in by less than this runs again to the longest length
+CREEPING = 1.6e-3
 
 # integrator and hold outputs are swept to twice the full-scale difference
 SWING = np.round(np.linspace(-0.9, 0.9, 37), 6)
@@ -312,7 +314,8 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "test_done valid laucap"]
     saved = "v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)"
     body = ["* XSPICE parts lower trtol to 1; the clocked logic needs no tighter than the analog default",
-            "set xtrtol=7", f"save {saved}", f"tran 10n {stop:.6g} uic", "rusage totaltime",
+            "set xtrtol=7", "* the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC",
+            "option chgtol=1e-13", f"save {saved}", f"tran 10n {stop:.6g} uic", "rusage totaltime",
             "if length(time) < 1000", "  echo \"error: transient did not run\"", "  quit 1", "end",
             f"wrdata model_channel.dat {saved}"]
     return "\n".join(lines + control(body))
@@ -320,6 +323,22 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
 
 def transistor_vo(folder, vdd, vddl):
     """Settled Vo of the channel run and the samples it came from."""
+    readings = transistor_readings(folder, vdd, vddl)
+    return settled_reading(readings, SETTLED), readings
+
+
+def runs_again(readings, samples_after_en):
+    """Whether a run should be repeated at the longest length.
+
+    The hold stage's common mode can creep in more slowly than the model's L
+    foresees, and a longer run settles it. A run that swings by more than
+    CREEPING between pairs is not settling, and is not run again."""
+    step = last_pair_step(readings)
+    return samples_after_en < MOST_SAMPLES_AFTER_EN and SETTLED < step <= CREEPING
+
+
+def transistor_readings(folder, vdd, vddl):
+    """Vo at the end of each phi3 after EN."""
     data = measure.load(folder / "model_channel.dat")
     en = measure.crossings(measure.column(data, "time"), measure.column(data, "v(en)"), vddl / 2, falling=False)
     if len(en) != 1:
@@ -331,7 +350,7 @@ def transistor_vo(folder, vdd, vddl):
         raise MeasureError(f"only {len(readings)} samples after EN")
     if np.any(np.abs(found["dcc"][after] - POINT) > 1e-6):
         raise MeasureError("the sensor is not at the point of comparison")
-    return settled_reading(readings, SETTLED), readings
+    return readings
 
 
 # fits
@@ -505,7 +524,12 @@ def main():
 
         samples_after_en = run_length(channel.loop_gain())
         run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
-        transistors, readings = transistor_vo(folder, vdd, vddl)
+        readings = transistor_readings(folder, vdd, vddl)
+        if runs_again(readings, samples_after_en):
+            samples_after_en = MOST_SAMPLES_AFTER_EN
+            run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
+            readings = transistor_readings(folder, vdd, vddl)
+        transistors = settled_reading(readings, SETTLED)
         if transistors == 0:
             raise MeasureError("the transistors read Vo = 0")
         agreement = abs(model_vo - transistors) / abs(transistors) * 100

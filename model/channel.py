@@ -206,17 +206,21 @@ def nonlinearity_pct(dcc, vo, full_scale):
     return float(np.max(np.abs(vo - (slope_fit * dcc + intercept))) / full_scale * 100)
 
 
-def settled_reading(readings, tolerance):
-    """Vo from the last even and odd sample, once it agrees with the pair before."""
+def last_pair_step(readings):
+    """Difference of the last even-odd pair from the pair before it."""
     readings = np.asarray(readings, dtype=float)
     if len(readings) < 4 or not np.all(np.isfinite(readings[-4:])):
         raise ModelError("a settled reading needs four finite samples")
-    before = (readings[-4] + readings[-3]) / 2
-    last = (readings[-2] + readings[-1]) / 2
-    if abs(last - before) > tolerance:
-        raise ModelError(f"the last two pairs differ by {abs(last - before) * 1e3:.4f} mV, "
+    return float(abs((readings[-2] + readings[-1] - readings[-4] - readings[-3]) / 2))
+
+
+def settled_reading(readings, tolerance):
+    """Vo from the last even and odd sample, once it agrees with the pair before."""
+    step = last_pair_step(readings)
+    if step > tolerance:
+        raise ModelError(f"the last two pairs differ by {step * 1e3:.4f} mV, "
                          f"more than {tolerance * 1e3:.4f} mV: not settled")
-    return float(last)
+    return float((readings[-2] + readings[-1]) / 2)
 
 
 def load(path):

@@ -7,7 +7,7 @@ import pytest
 from benches import model as bench
 from benches.measure import MeasureError
 from model import parameters
-from model.channel import Channel, ModelError, nonlinearity_pct, settled_reading
+from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct, settled_reading
 from model.parameters import ParameterError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -192,6 +192,17 @@ def test_an_unsettled_pair_fails(step):
         settled_reading(readings, 20e-6)
 
 
+@pytest.mark.parametrize("step", [3e-4, -3e-4])
+def test_the_last_pair_step_is_between_pairs(step):
+    readings = [0.1, 0.184, 0.176, 0.184 + step, 0.176 + step]
+    assert last_pair_step(readings) == pytest.approx(3e-4)
+
+
+def test_the_last_pair_step_needs_finite_samples():
+    with pytest.raises(ModelError):
+        last_pair_step([0.184, 0.176, np.nan, 0.176])
+
+
 def test_a_settled_reading_needs_four_samples():
     with pytest.raises(ModelError):
         settled_reading([0.18, 0.18, 0.18], 20e-6)
@@ -254,6 +265,31 @@ def test_a_short_channel_run_fails(tmp_path):
     channel_run(tmp_path, count=5)
     with pytest.raises(MeasureError):
         bench.transistor_vo(tmp_path, 3.3, 1.2)
+
+
+# second run
+
+def creeping(step, count=12):
+    vo = np.full(count, 0.18) + np.where(np.arange(count) % 2 == 0, 4e-3, -4e-3)
+    vo[-2:] += step
+    return vo
+
+
+@pytest.mark.parametrize("step, again", [(0.3e-3, False), (0.5e-3, True), (-0.5e-3, True), (1.5e-3, True),
+                                         (2e-3, False), (49e-3, False)])
+def test_a_run_creeping_in_runs_again(step, again):
+    assert bench.runs_again(creeping(step), 13) is again
+
+
+def test_a_run_at_the_longest_length_does_not_run_again():
+    assert bench.runs_again(creeping(0.5e-3), bench.MOST_SAMPLES_AFTER_EN) is False
+
+
+def test_a_garbled_run_does_not_decide():
+    readings = creeping(0.5e-3)
+    readings[-1] = np.nan
+    with pytest.raises(ModelError):
+        bench.runs_again(readings, 13)
 
 
 # run length
