@@ -43,10 +43,11 @@ x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign
 
 .control
 set num_threads=1
+set xtrtol=7
 save i(vdda)
 let start = vddl_delay + 6u
 let stop = vddl_delay + 10u
-tran 2n $&stop uic
+tran 10n $&stop uic
 meas tran supply_current avg i(vdda) from=$&start to=$&stop
 if supply_current > 0
   echo "error: VDDA sinks current in power-down"
