@@ -249,10 +249,14 @@ covering test is part of later work, the table says so.
        phase drivers of its blocks; the loops bench runs three small decks
        in place of one that needed gmin stepping.
      - The CPU and wall time of a whole CI run are in the recorded runs.
-       After the model, test sequencer and flow joined, one run took 47 min 31 s on
-       8 cores and 249 minutes of CPU, over the 30 minutes and 200
-       minutes asked, and both stand on the pending list. The model bench
-       adds one channel transient at each corner, and its planted fault
-       three more after every other check. Faster simulator settings were
-       tried (reltol 1e-3, 2e-4, the KLU solver): only reltol 1e-3 was much
-       faster, and it read the gain error 0.15 % low, so it was not taken.
+       After the model, test sequencer and flow joined, one run took 47 min
+       31 s on 8 cores and 249 minutes of CPU. A charge floor of 0.1 pC in
+       the channel, test-mode and model transients then cut each by about
+       40 %, and with a second planted model fault one run took 43 min 58 s
+       and 226 minutes of CPU, still over the 30 minutes and 200 minutes
+       asked; both stand on the pending list. gm_offset's 20 seeds (about 76
+       minutes) keep the default floor, and the two model faults rerun the
+       model bench's channel transient at three corners after every other
+       check. reltol 1e-3, 2e-4 and the KLU solver were tried as well: only
+       reltol 1e-3 was much faster, and it read the gain error 0.15 % low,
+       so it was not taken.

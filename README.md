@@ -29,7 +29,7 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit eefa460, with the shared documents beside it, an empty HOME and
+tree (commit 3bcf170, with the shared documents beside it, an empty HOME and
 CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
@@ -39,14 +39,14 @@ the recorded runs beside CI are in `doc/runs.md`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Gain error, normal mode | at most 1 % | 0.201 % | 0.348 % | 0.132 % | channel, extracted core |
-| Gain error, test mode by pins | at most 1 % | 0.180 % | 0.313 % | 0.281 % | testmode, extracted core |
-| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.390 mV | 0.866 mV | 0.246 mV | channel, extracted core |
+| Gain error, normal mode | at most 1 % | 0.225 % | 0.396 % | 0.291 % | channel, extracted core |
+| Gain error, test mode by pins | at most 1 % | 0.144 % | 0.347 % | 0.138 % | testmode, extracted core |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.444 mV | 1.041 mV | 0.724 mV | channel, extracted core |
 | Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model against transistors at dC/C = 0.2 | at most 1 % | 0.192 % | 0.316 % | 0.386 % | model and channel, extracted core |
+| Model against transistors at dC/C = 0.2 | at most 1 % | 0.159 % | 0.412 % | 0.357 % | model and channel, extracted core |
 | Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate from per-phase .noise |
 | Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.128 mV | | | gm_offset, transistors |
-| Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.01 us | 12.50 us | 15.00 us | channel, extracted core |
+| Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.00 us | 12.50 us | 12.50 us | channel, extracted core |
 | Active power (sequencer not included) | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | channel, extracted core |
 | Power-down current at 3.6 V, 125 C | at most 2 uA, fast | | | 0.080 uA | powerdown, schematic |
 | Power-down current with VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | powerdown, schematic |
@@ -60,25 +60,29 @@ the recorded runs beside CI are in `doc/runs.md`.
 | Violations after detailed routing | 0 | 0 | | | flow, routed |
 | Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.2 uS | gm.toml, extracted |
 
-Beside the rows, the channel read Vo = 225.33 / 180.33 / -180.38 mV at dC/C = +0.25, +0.2 and -0.2
+Beside the rows, the channel read Vo = 225.31 / 180.44 / -180.36 mV at dC/C = +0.25, +0.2 and -0.2
 at typical, and VALID first rose 14.59 us after EN, when Vo was
-within 0.09 / 0.18 / 0.21 mV of its settled value (the full scale's 0.1 % is 0.225 mV).
+within 0.12 / 0.05 / 0.17 mV of its settled value (the full scale's 0.1 % is 0.225 mV).
 The model reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design
 window of 0.4 to 1.5. The sequencer's routed flow put its power at 174 uW
 (fast Liberty, vectorless), which the datasheet adds to the channel's
 power. The drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the
 planted layout fault (one load finger on the wrong side) is caught by LVS.
-The planted circuit fault in the hold stage's Miller capacitors is caught by
-the loops bench, and the planted logic fault (phi1 decoded one period long)
-by the logic testbench. The planted fault that must move a figure of the
-model (the hold stage's output sources at a quarter of their current) is not
-caught by sign-off and stands on the pending list: its model agreement fails
-at typical, but its channel does not settle at slow.
+The planted circuit fault in the hold stage's Miller capacitors (a tenth of
+their size) is caught by the loops bench, and the planted logic fault (phi1
+decoded one period long) by the logic testbench. Two planted faults aim at
+a figure of the model. The Miller capacitors at six times their size are
+caught: the model's agreement with the transistors read 1.152 % at typical
+and 1.648 % at slow. The hold stage's output sources at a quarter of their
+current are not caught and stand on the pending list: the agreement read
+1.162 % at typical, but at slow the faulty channel's last pairs were 65 mV
+apart and it did not settle within the run, and sign-off counts a bench that stops as no catch.
 
-That CI run took 47 min 31 s on 8 cores and 249 minutes of CPU, against the
-30 minutes and 200 minutes that the simulation budget asks. At 249 minutes
-of CPU a 2-core machine would need about 125 minutes, past the 120 that a CI
-run may take; the pending list holds this. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN (all 23 rows met, the model fault's catch open) for `laucap`.
+That CI run took 43 min 58 s on 8 cores and 226 minutes of CPU, against the
+30 minutes and 200 minutes that the simulation budget asks; the pending list
+holds this. Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for
+`laucap`, where all 23 rows were met and three of the four planted faults
+were caught.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -114,7 +118,7 @@ The run times below are those of the recorded runs in `doc/runs.md`, on one
 core each.
 
 The main job, the whole channel converting the bench sensor at the typical
-corner from EN, printing Vo at each step and its figures (about 20 minutes of
+corner from EN, printing Vo at each step and its figures (about 12 minutes of
 one core):
 
     make channel
@@ -134,7 +138,7 @@ minute), and its OpenROAD flow to a routed block (about three minutes):
     make flow
 
 The channel model with its block runs and one transistor run at dC/C = 0.2
-(about ten minutes of one core):
+(about six minutes of one core):
 
     signoff sim signoff/laucap.toml model --corner typ
 

@@ -11,33 +11,51 @@ The present tree adds to the one below the channel model and its bench, the
 test sequencer with synchronisers on every test pin, its self-checking bench,
 reset test and OpenROAD flow, VALID eight samples after the reset instead of
 seven, and the stators resting on the references in test mode. The analog
-blocks are unchanged. The runs below were made on it, each with `-j 1`, and
+blocks are unchanged. Its last changes are a charge floor of 0.1 pC (chgtol
+1e-13) in the channel, test-mode and model transients, a 10 ns step in the
+power-down bench, a second run of the model bench's channel when its last
+pairs still creep, and a second planted model fault (the hold stage's Miller
+capacitors at 6 pF). The runs below were made on it, each with `-j 1`, and
 most beside other runs.
 
 ### Sign-off run of CI
 
-`/usr/bin/time -v bash .ci/run` in a clean clone of commit eefa460, with the
+`/usr/bin/time -v bash .ci/run` in a clean clone of commit 3bcf170, with the
 shared documents beside it, HOME set to an empty folder and CI=true, on 8
-cores with nothing else running: exit status 0, 47 min 31 s of wall time and
-249 minutes of CPU (14,820 s user, 87 s system). `make test` passed 167
+cores with nothing else running: exit status 0, 43 min 58 s of wall time and
+226 minutes of CPU (13,496 s user, 83 s system). `make test` passed 178
 tests. `signoff run signoff/gm.toml` ended SIGNOFF PASS. `signoff run
-signoff/laucap.toml` met all 23 rows in 1684 s and ended SIGNOFF OPEN: the
-planted Miller-capacitor and logic faults were caught, and the model fault
-was not (its bench stopped at slow, where the faulty channel's last pairs
-were 49 mV apart), which stands on the pending list. The faults took 1119 s
-after the rows. Its figures are in the README's table and the datasheet; beside them it gave:
+signoff/laucap.toml` met all 23 rows in 1417 s and ended SIGNOFF OPEN: the
+faults took 1178 s after the rows, and three of the four were caught (the
+hold stage's Miller capacitors at a tenth and at six times their size, and
+the logic fault). The fourth, the hold stage's output sources at a quarter of
+their current, was not: its bench stopped at slow, where the faulty channel's
+last pairs were 65 mV apart. It stands on the pending list. Its figures are
+in the README's table and the datasheet; beside them it gave:
 
 | Bench | Corner | Figures |
 |---|---|---|
-| channel | typ / slow / fast | Vo at +0.25 225.33 / 225.91 / 225.23 mV, at +0.2 180.33 / 180.82 / 180.24 mV, at -0.2 -180.38 / -180.51 / -180.22 mV; offset_mv -0.028 / 0.154 / 0.008; valid_after_en_us 14.59; valid_error_mv 0.087 / 0.180 / 0.210; L 0.77 / 0.74 / 1.12; hold CM offset 5.5 / 10.1 / 10.0 mV |
-| testmode | typ / slow / fast | reading_error_mv 0.335 / 0.686 / 0.581, offset_mv 0.011 / 0.122 / -0.075 |
-| model | typ / slow / fast | transistor Vo 180.34 / 180.57 / 180.70 mV against the model's 180.00; last pairs 27 / 152 / 60 uV apart; L 0.931 / 0.769 / 1.117; model noise 0.42 / 0.38 / 0.44 uV/rtHz |
+| channel | typ / slow / fast | Vo at +0.25 225.31 / 226.09 / 225.29 mV, at +0.2 180.44 / 180.93 / 180.72 mV, at -0.2 -180.36 / -180.57 / -180.32 mV; offset_mv 0.039 / 0.177 / 0.201; valid_after_en_us 14.59; valid_error_mv 0.118 / 0.048 / 0.166; L 0.75 / 0.73 / 0.58; hold CM offset 5.7 / 10.8 / 10.5 mV |
+| testmode | typ / slow / fast | reading_error_mv 0.262 / 0.769 / 0.385, offset_mv 0.002 / 0.143 / -0.137 |
+| model | typ / slow / fast | transistor Vo 180.29 / 180.74 / 180.64 mV against the model's 180.00; last pairs 18 / 235 / 25 uV apart; L 0.931 / 0.770 / 1.117 |
+| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.152 / 1.648 / 0.985 %; transistor Vo 182.10 / 183.02 / 181.79 mV; slow ran a second time, to 20 samples after EN, where its last pairs were 0.4 uV apart |
+| model, fault `hold_output_source` | typ / slow / fast | agreement 1.162 % / not settled, last pairs 65.3 mV apart / 0.411 % |
+| gm_offset | typ, 20 seeds | offset_mv 0.0041 to 0.1276 |
 | flow | (its own slow and fast corners) | setup 3.186 ns, hold 0.115 ns, 0 violations, 174 uW at the fast Liberty corner, vectorless |
 | logic | typ | failures 0, unknown_outputs 0 |
 
-An earlier CI run of commit f39f512, before the split F select and with
-recorded runs beside it, met the same 23 rows in 58 min 15 s and 267 minutes
-of CPU; there the model fault's bench also stopped at slow.
+The channel benches ran 13 to 14 minutes each, test mode 9, the model bench
+6 to 8 and each gm_offset seed about 3.8; the rows were done after 23.6
+minutes, and the faults' model runs ran two at a time after them, the Miller
+fault's slow corner twice.
+
+The CI run of commit eefa460, before the charge floor and the second model
+fault, met the same 23 rows in 47 min 31 s and 249 minutes of CPU (14,820 s
+user). There the channel read Vo at +0.25 / +0.2 / -0.2 as 225.33 / 180.33 /
+-180.38 mV at typical, 225.91 / 180.82 / -180.51 mV at slow and 225.23 /
+180.24 / -180.22 mV at fast, with gain errors of 0.201 / 0.348 / 0.132 %, and
+the model's transistors read 180.34 / 180.57 / 180.70 mV. An earlier run of
+f39f512, before the split F select, took 58 min 15 s and 267 minutes of CPU.
 
 ### Test mode, VALID and the open sensor
 
@@ -81,6 +99,17 @@ model bench fails a run whose last two pairs of samples differ by more than
 | a third (10.4 um) | the hold noise deck's operating point needed ngspice's transient fallback | not settled, 0.92 mV | agreement 0.384 % |
 | a half (15.2 um) | agreement 0.214 % | agreement 0.194 % | agreement 0.391 % |
 
+The same command was run on copies with other slips in the hold stage. The
+first three rows ran before the charge floor and the model bench's second
+run; the last ran with both.
+
+| Slip | typ | slow | fast |
+|---|---|---|---|
+| first-stage tail at a quarter (3.2 um) | not settled, 2.47 mV | not settled, 1.38 mV | not settled, 5.10 mV |
+| Miller capacitors at 4 pF (51.6 um a side) | agreement 0.773 % | not settled, 0.44 mV (pairs near 182.6 mV) | agreement 0.512 % |
+| Miller capacitors at 6 pF (63.2 um a side) | agreement 1.082 % | not settled, 0.44 mV (pairs near 183.3 mV) | agreement 0.860 % |
+| Miller capacitors at 6 pF, the planted `hold_miller_size` | agreement 1.152 %, last pairs 337 uV apart after 10 samples | agreement 1.648 %, 0.4 uV apart after a second run of 20 samples | agreement 0.985 % |
+
 ### Transient tolerance and matrix solver
 
 To cut the CI time, the transients were tried with other simulator settings,
@@ -99,6 +128,45 @@ each on a copy of signoff/laucap.toml with only its options changed.
 Only reltol 1e-3 was much faster, and it moved Vo by up to 0.32 mV from the
 1e-5 reference and read the gain error 0.15 % low. The configuration keeps
 1e-4, which lies within 0.14 mV of the reference.
+
+### Charge floor
+
+A 4 us copy of the gm_offset deck at typical (no mismatch, EN taken at the
+second boundary) was run by hand with `rusage all` under each setting below,
+several at a time on the 8 cores, so its times compare only roughly.
+
+| Setting | CPU | Time points | Iterations |
+|---|---|---|---|
+| reltol 1e-4 (the configuration) | 39 s | 2170 | 8639 |
+| reltol 3e-4 | 32 s | 1631 | 7061 |
+| reltol 1e-3 | 24 s | 1104 | 5187 |
+| trtol 14 | 36 s | 1786 | 7612 |
+| method=trap | 37 s | 1702 | 7201 |
+| chgtol 1e-13 | 24 s | 1287 | 6074 |
+| chgtol 3e-13 | 22 s | 953 | 4878 |
+| chgtol 1e-12, abstol 1e-10 | 21 s | 762 | 4023 |
+| EN held low (no phase edges) | 17 s | 605 | 3064 |
+
+The whole benches were then run with `signoff sim ... --corner typ` on copies
+of the configuration with the setting added to its options, and the decks
+with it set in their control blocks:
+
+| Run | Setting | CPU | Figures |
+|---|---|---|---|
+| channel at typ | chgtol 1e-13 | 687 s | gain_error_pct 0.225, Vo 225.31 / 180.44 / -180.36 mV, L 0.75, hold CM offset 5.67 mV |
+| channel at typ | chgtol 3e-13 | 511 s | gain_error_pct 0.255, Vo 225.27 / 180.42 / -180.49 mV |
+| channel at typ | chgtol 1e-12, abstol 1e-10 | 393 s | gain_error_pct 0.282, Vo 225.54 / 180.54 / -180.50 mV, hold CM offset 11.5 mV |
+| testmode at typ | chgtol 1e-13 in the deck | 469 s | gain_error_pct 0.144, Vo 180.25 / -180.25 mV |
+| model at typ / slow / fast | chgtol 1e-13 in the channel deck | 990 s for the three | agreement 0.159 / 0.412 / 0.357 %, last pairs 18 / 235 / 25 uV apart |
+| gm_offset at typ, seeds 1 and 2 | chgtol 1e-13 | 262 s for the two | offset_mv 0.0093 / 0.425, gain_per_sample 4.55 / 2.60 |
+| powerdown at fast, VDDL up and at 0 | a 10 ns step and trtol 7 in place of a 2 ns step | 86 s for the two | 0.080323 / 0.056714 uA |
+
+The CI run of eefa460 (reltol 1e-4 alone) read the channel at typical as
+225.33 / 180.33 / -180.38 mV with a gain error of 0.201 %, test mode as
+180.33 / -180.30 mV, gm_offset's seeds 1 and 2 as 0.0386 / 0.0203 mV (gain
+per sample 3.25 / 4.58), and power-down as 0.0803237 / 0.0567162 uA in 252 s.
+The transients of the channel, test mode and model take chgtol 1e-13; the
+gm_offset bench keeps the default (notes, transient tolerance).
 
 ## Runs before the model and the test sequencer
 

@@ -14,9 +14,18 @@ only reading a larger error was not traced.
 
 Tried: a half and a third of the current. The half settled everywhere but gave
 at most 0.39 %; the third did not settle at slow either (runs record, model
-fault candidates). No fix is in yet: a slip is needed that fails the row at
-one corner without leaving another unsettled. The fault stays planted and
-listed as open.
+fault candidates). The fault stays planted and listed as open.
+
+A slower hold loop (Miller capacitors at 4 or 6 pF) left the slow corner's
+last pairs 0.44 mV apart, still creeping up, because the hold stage's
+switched-capacitor common-mode loop takes only a third of its error out each
+sample and the run length comes from the model's L, which does not hold it.
+Fix: the model bench runs a channel whose last pairs differ by more than
+0.4 mV but at most 1.6 mV once more, at its longest length of 20 samples
+after EN. With the 6 pF slip the second run at slow settled to 0.4 uV and read
+1.65 % of agreement, and typical read 1.15 %, so this slip is planted as the
+model fault that is caught. A swing as wide as the quarter-current slip's at
+slow is not run again.
 
 # Model bench run length
 

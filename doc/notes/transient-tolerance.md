@@ -16,3 +16,24 @@ At 1e-3 the run was 1.7 times faster, but Vo moved up to 0.32 mV from the
 the circuit. At 1e-4 Vo lies within 0.14 mV of the reference and the gain
 error within 0.025 %. The configuration keeps reltol at 1e-4, and the CPU
 time is cut elsewhere.
+
+# Charge floor
+
+A profile of a 4 us copy of the gm_offset deck (`rusage all`) showed 85 % of
+the time in loading the devices, and the time points gathered at the switch
+edges: a slot where a phase changes took 35 to 115 points a sample, a quiet
+slot two, with steps down to 15 ps. The level shifters' and switches' gate
+charges are a few femtocoulombs, far below the default charge floor (chgtol,
+1e-14 C) that scales reltol in the truncation-error test, so every edge was
+stepped as finely as the precision capacitors.
+
+Raising chgtol to 1e-13 cut the channel transient at typical from about 20 to
+11.5 minutes, and moved Vo by at most 0.12 mV from the CI run at the default,
+with the gain error 0.02 % higher. 3e-13 was faster again but moved the gain
+error by 0.05 %, and 1e-12 with abstol 1e-10 doubled the hold stage's
+common-mode offset, so neither was taken. The channel, test-mode and model
+transients set chgtol to 1e-13 in their decks.
+
+The gm_offset bench keeps the default. Its offset rests on differences of a
+fraction of a millivolt between samples, and at 1e-13 one seed's offset moved
+from 0.02 to 0.43 mV, so the bench is not judged safe at the coarser floor.
