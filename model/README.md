@@ -6,7 +6,9 @@ III.A) describes it, with each block's departure from the ideal taken from
 block runs at the same corner. Vo is the settled mean of an even and an odd
 sample of the recursion, never the ideal formula. `benches/model.py` makes the
 block runs, writes the parameter file and holds the model against one
-transistor run of the whole channel.
+transistor run of the whole channel. Its length comes from the model's L; a
+run whose last two pairs are 0.4 to 1.6 mV apart is still creeping in, and is
+made again to 20 samples after EN.
 
 ## Sample recursion
 
