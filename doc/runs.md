@@ -76,6 +76,18 @@ showed, Vo would move about 0.75 V in 2 ms and reach the edge of the stators'
 drive range after about 1.9 ms. The recovery after EN does not depend on how
 far Vo had drifted, because the wake-up reset clears the integrator.
 
+### Mismatch, three seeds at typical
+
+`make run-mismatch`, run as `signoff sim runs/mismatch.toml channel testmode
+--corner typ -j 6 --out build/mismatch` on the sources of commit 3bcf170
+(those of the CI run above), extracted core, 70 minutes of CPU for the six runs:
+
+| Seed | Channel gain_error_pct | reading_error_mv | offset_mv | hold CM offset, mV | valid_error_mv | Test gain_error_pct | reading_error_mv | hold CM offset, mV |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0.301 | 0.615 | -0.074 | 11.38 | 0.076 | 0.031 | 0.057 | 11.64 |
+| 2 | 0.196 | 0.403 | -0.003 | -2.18 | 0.094 | 0.120 | 0.237 | -1.91 |
+| 3 | 0.153 | 0.305 | -0.019 | -5.56 | 0.122 | 0.166 | 0.335 | -5.73 |
+
 ### Model, logic and flow
 
 | Run | Command | Figures |
@@ -239,7 +251,7 @@ run folder) the ratio of the transistors' transfer to the estimator's was
 0.997, inside 20 %, with L = 0.913 against the estimator's 0.890 and a
 residual of 114 uV.
 
-### Mismatch, three seeds at typical
+### Mismatch, three seeds at typical, stators at F in test mode
 
 `make run-mismatch`, run as `signoff sim runs/mismatch.toml channel testmode
 --corner typ -j 5`, extracted core:

@@ -56,21 +56,22 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 | Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C (recorded run); 0.080 uA at fast, 3.6 V, 125 C (sign-off run of CI) |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
 | VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
-| Test gain error | at most 0.9 % | 1 % in both modes | 0.180 / 0.313 / 0.281 % at typical / slow / fast |
-| Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.011 / 0.122 / -0.075 mV at typical / slow / fast |
+| Test gain error | at most 0.65 % | 1 % in both modes | 0.144 / 0.347 / 0.138 % at typical / slow / fast; 0.031 to 0.166 % in three mismatch seeds at typical |
+| Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.002 / 0.143 / -0.137 mV at typical / slow / fast |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
 
 The guard bands come from the corner runs of the channel and of its test mode
-in the sign-off run of CI (the project's runs record). The normal-mode gain
-error was at most 0.035 % above the test-mode gain error at any corner, and the
-tester adds about 0.07 % (Vref read to 0.1 mV, VOP - VON read to 50 uV, and
-the output noise of about 0.5 mV rms a sample averaged over 48 samples). A
-test gain error of at most 0.9 % therefore holds the normal-mode gain error
-within 1 %. The mismatch runs of three seeds (`make run-mismatch`) were made
-on the earlier test mode, with the stators at F, where they gave 0.046 to
-0.342 % of test-mode gain error against 0.063 to 0.187 % in normal mode; they
-were not repeated on the present test mode. The offset limit leaves 2.0 mV of the 4.5 mV reading
-error for gain at full scale (0.9 % of 225 mV) and the rest for the tester.
+in the sign-off run of CI, and from three mismatch seeds of both at typical
+(`make run-mismatch`), all in the project's runs record. The normal-mode gain
+error was at most 0.153 % above the test-mode gain error at any corner (fast)
+and 0.270 % above it in the first mismatch seed, and the tester adds about
+0.07 % (Vref read to 0.1 mV, VOP - VON read to 50 uV, and the output noise of
+about 0.5 mV rms a sample averaged over 48 samples). A test gain error of at
+most 0.65 % therefore holds the normal-mode gain error within 1 % in every
+case that was run. Three seeds are too few to set the band statistically, so
+it rests on the worst case that was run. The offset
+limit leaves 2.0 mV of the 4.5 mV reading error for gain at full scale (0.65 %
+of 225 mV is 1.5 mV) and the rest for the tester.
 The power-down current rises about fivefold from 25 C to 125 C at the fast
 corner, so 0.3 uA at sort holds 2 uA at 125 C with margin. The active current
 window is the corner spread at 3.3 V with about 20 % on each side, and catches
