@@ -24,8 +24,9 @@ vvcm vcm_src 0 pwl(0 0 50n {1.5 + vcm_shift})
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
-* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
-* in every period and triple the time points
+* a smooth clock with 1 ns edges: the sequencer sees each edge up to a time
+* step late, which the loop corrects, and a pulse source's breakpoints would
+* add half the run time
 bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})

@@ -25,9 +25,10 @@ vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
 vrefn refn_src 0 pwl(0 0 50n 0.6)
 rrefn refn_src refn 50
-* a smooth clock with 1 ns edges: a pulse source would put four breakpoints
-* in every period and triple the time points
-bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
+* clock with 1 ns edges from a source with breakpoints, so that every edge
+* reaches the sequencer on time; a smooth source let the phases wander by up
+* to a time step
+vclk clk_src 0 pulse(0 {vddl} 38.5625n 1n 1n 18.53125n 39.0625n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
@@ -88,6 +89,8 @@ set num_threads=1
 * ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
 * the time points at every switch edge; the clocked logic needs no tighter
 set xtrtol=7
+* the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
+option chgtol=1e-13
 set wr_vecnames
 set wr_singlescale
 save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(hold_b)

@@ -19,7 +19,8 @@ rrefn refn_src refn 50
 vvcm vcm_src 0 pwl(0 0 50n 1.5)
 rvcm vcm_src vcm 50
 * a smooth clock with 1 ns edges: a pulse source would put four breakpoints
-* in every period and triple the time points
+* in every period and triple the time points, and with EN low no phase
+* depends on when an edge is seen
 bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})

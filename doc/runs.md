@@ -173,6 +173,39 @@ with it set in their control blocks:
 | gm_offset at typ, seeds 1 and 2 | chgtol 1e-13 | 262 s for the two | offset_mv 0.0093 / 0.425, gain_per_sample 4.55 / 2.60 |
 | powerdown at fast, VDDL up and at 0 | a 10 ns step and trtol 7 in place of a 2 ns step | 86 s for the two | 0.080323 / 0.056714 uA |
 
+### Clock source
+
+The same 4 us deck, extended to 6 us, with the smooth clock and with a pulse
+clock of 1 ns edges (its corners are breakpoints): 83 s and 4092 time points
+against 107 s and 7087 points, and 89 s with the pulse clock and chgtol 1e-13.
+The smooth clock's sample period read 1252.7 and 1251.9 ns, the pulse
+clock's 1250.000 ns. gm_offset at typical, seeds 1 and 2, with
+`signoff sim ... gm_offset --corner typ --samples 2` on copies of the
+configuration:
+
+| Clock | Setting | CPU for the two | offset_mv | gain_per_sample |
+|---|---|---|---|---|
+| smooth | reltol 1e-4 (CI at 3bcf170) | about 440 s | 0.0386 / 0.0203 | 3.25 / 4.58 |
+| smooth | chgtol 1e-13 | 262 s | 0.0093 / 0.425 | 4.55 / 2.60 |
+| smooth | reltol 1e-5 | 856 s | 0.122 / 0.667 | 4.37 / 2.21 |
+| smooth | chgtol 1e-15 | 681 s | 0.082 / 0.810 | 3.79 / 1.84 |
+| smooth | chgtol 1e-16 | 899 s | 0.115 / 0.028 | 3.97 / 4.39 |
+| pulse | reltol 1e-4 | 610 s | 0.0125 / 0.1175 | 4.09 / 4.00 |
+| pulse | chgtol 1e-13 | 437 s | 0.0139 / 0.1218 | 4.09 / 3.99 |
+| pulse | reltol 1e-5 | 988 s | 0.0099 / 0.1164 | 4.09 / 3.99 |
+| pulse | chgtol 1e-15 | 849 s | 0.0098 / 0.1169 | 4.09 / 3.99 |
+
+With the pulse clock and the 0.1 pC floor, `signoff sim` at typical read the
+channel as Vo 225.30 / 180.37 / -180.35 mV with a gain error of 0.205 % in
+1038 s, test mode as 180.37 / -180.34 mV and 0.202 % in 696 s, and the model
+bench's transistors as 180.38 mV (agreement 0.210 %) in 425 s; the channel
+and test mode keep the smooth clock (notes, clock edge timing).
+
+The channel at fast with the smooth clock and reltol 1e-5 (2259 s) read Vo
+225.48 / 180.30 / -180.52 mV and a gain error of 0.233 %, against 225.23 /
+180.24 / -180.22 mV and 0.132 % at reltol 1e-4 (CI at eefa460) and 225.29 /
+180.72 / -180.32 mV and 0.291 % at chgtol 1e-13 (CI at 3bcf170).
+
 The CI run of eefa460 (reltol 1e-4 alone) read the channel at typical as
 225.33 / 180.33 / -180.38 mV with a gain error of 0.201 %, test mode as
 180.33 / -180.30 mV, gm_offset's seeds 1 and 2 as 0.0386 / 0.0203 mV (gain

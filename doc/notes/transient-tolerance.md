@@ -34,6 +34,8 @@ error by 0.05 %, and 1e-12 with abstol 1e-10 doubled the hold stage's
 common-mode offset, so neither was taken. The channel, test-mode and model
 transients set chgtol to 1e-13 in their decks.
 
-The gm_offset bench keeps the default. Its offset rests on differences of a
-fraction of a millivolt between samples, and at 1e-13 one seed's offset moved
-from 0.02 to 0.43 mV, so the bench is not judged safe at the coarser floor.
+At first the gm_offset bench kept the default, because at 1e-13 one seed's
+offset moved from 0.02 to 0.43 mV. The cause was the clock source, not the
+floor (notes, clock edge timing). With a clock whose edges are breakpoints,
+gm_offset's seeds read within 0.005 mV of a reltol 1e-5 run at 1e-13, and
+the bench takes the floor too.
