@@ -251,12 +251,27 @@ covering test is part of later work, the table says so.
      - The CPU and wall time of a whole CI run are in the recorded runs.
        After the model, test sequencer and flow joined, one run took 47 min
        31 s on 8 cores and 249 minutes of CPU. A charge floor of 0.1 pC in
-       the channel, test-mode and model transients then cut each by about
-       40 %, and with a second planted model fault one run took 43 min 58 s
-       and 226 minutes of CPU, still over the 30 minutes and 200 minutes
-       asked; both stand on the pending list. gm_offset's 20 seeds (about 76
-       minutes) keep the default floor, and the two model faults rerun the
-       model bench's channel transient at three corners after every other
-       check. reltol 1e-3, 2e-4 and the KLU solver were tried as well: only
+       the transients then cut each by about 40 %, and with a second planted
+       model fault and a pulse clock in gm_offset and the model bench (R20)
+       one run took 49 min 59 s and 252 minutes of CPU, still over the 30
+       minutes and 200 minutes asked; both stand on the pending list.
+       gm_offset's 20 seeds take about 74 minutes, and the two model faults
+       rerun the model bench's channel transient at three corners after
+       every other check. reltol 1e-3, 2e-4 and the KLU solver were tried as well: only
        reltol 1e-3 was much faster, and it read the gain error 0.15 % low,
        so it was not taken.
+   * - R20
+     - The benches' clock came from a smooth source without breakpoints, so
+       the sequencer saw each edge up to a time step late and the sample
+       period ran from 1244 to 1254 ns. gm_offset integrates open loop, and
+       the same seed read 0.02, 0.67 or 0.81 mV of offset, against a 0.5 mV
+       limit, as the simulator's tolerances changed.
+     - major
+     - gm_offset and the model bench's channel run take a pulse clock with
+       1 ns edges, whose corners are breakpoints. The channel and test-mode
+       benches, whose loop corrects the wander, keep the smooth source, which
+       takes a third less time.
+     - Seeds 1 and 2 of gm_offset read within 0.005 mV of each other at
+       reltol 1e-4 and 1e-5 and at chgtol 1e-13 and 1e-15 with the pulse
+       clock (recorded runs); the ``offset`` row read 0.122 mV, worst of 20
+       seeds, in the sign-off run of CI.

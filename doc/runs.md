@@ -15,39 +15,48 @@ blocks are unchanged. Its last changes are a charge floor of 0.1 pC (chgtol
 1e-13) in the channel, test-mode and model transients, a 10 ns step in the
 power-down bench, a second run of the model bench's channel when its last
 pairs still creep, and a second planted model fault (the hold stage's Miller
-capacitors at 6 pF). The runs below were made on it, each with `-j 1`, and
+capacitors at 6 pF), and a pulse clock in the gm_offset bench and the model
+bench's channel run. The runs below were made on it, each with `-j 1`, and
 most beside other runs.
 
 ### Sign-off run of CI
 
-`/usr/bin/time -v bash .ci/run` in a clean clone of commit 3bcf170, with the
+`/usr/bin/time -v bash .ci/run` in a clean clone of commit 247ca60, with the
 shared documents beside it, HOME set to an empty folder and CI=true, on 8
-cores with nothing else running: exit status 0, 43 min 58 s of wall time and
-226 minutes of CPU (13,496 s user, 83 s system). `make test` passed 178
+cores with nothing else running: exit status 0, 49 min 59 s of wall time and
+252 minutes of CPU (15,050 s user, 100 s system). `make test` passed 178
 tests. `signoff run signoff/gm.toml` ended SIGNOFF PASS. `signoff run
-signoff/laucap.toml` met all 23 rows in 1417 s and ended SIGNOFF OPEN: the
-faults took 1178 s after the rows, and three of the four were caught (the
-hold stage's Miller capacitors at a tenth and at six times their size, and
-the logic fault). The fourth, the hold stage's output sources at a quarter of
-their current, was not: its bench stopped at slow, where the faulty channel's
-last pairs were 65 mV apart. It stands on the pending list. Its figures are
-in the README's table and the datasheet; beside them it gave:
+signoff/laucap.toml` met all 23 rows in about 24.5 minutes and ended SIGNOFF
+OPEN: three of the four planted faults were caught (the hold stage's Miller
+capacitors at a tenth and at six times their size, and the logic fault). The
+fourth, the hold stage's output sources at a quarter of their current, was
+not: its bench stopped at slow, where the faulty channel's last pairs were
+56 mV apart. It stands on the pending list. Its figures are in the README's
+table and the datasheet; beside them it gave:
 
 | Bench | Corner | Figures |
 |---|---|---|
 | channel | typ / slow / fast | Vo at +0.25 225.31 / 226.09 / 225.29 mV, at +0.2 180.44 / 180.93 / 180.72 mV, at -0.2 -180.36 / -180.57 / -180.32 mV; offset_mv 0.039 / 0.177 / 0.201; valid_after_en_us 14.59; valid_error_mv 0.118 / 0.048 / 0.166; L 0.75 / 0.73 / 0.58; hold CM offset 5.7 / 10.8 / 10.5 mV |
 | testmode | typ / slow / fast | reading_error_mv 0.262 / 0.769 / 0.385, offset_mv 0.002 / 0.143 / -0.137 |
-| model | typ / slow / fast | transistor Vo 180.29 / 180.74 / 180.64 mV against the model's 180.00; last pairs 18 / 235 / 25 uV apart; L 0.931 / 0.770 / 1.117 |
-| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.152 / 1.648 / 0.985 %; transistor Vo 182.10 / 183.02 / 181.79 mV; slow ran a second time, to 20 samples after EN, where its last pairs were 0.4 uV apart |
-| model, fault `hold_output_source` | typ / slow / fast | agreement 1.162 % / not settled, last pairs 65.3 mV apart / 0.411 % |
-| gm_offset | typ, 20 seeds | offset_mv 0.0041 to 0.1276 |
+| model | typ / slow / fast | transistor Vo 180.38 / 180.65 / 180.42 mV against the model's 180.00; last pairs 13 / 121 / 8 uV apart; L 0.931 / 0.770 / 1.117 |
+| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.102 / 1.609 / 0.838 %; transistor Vo 182.00 / 182.94 / 181.52 mV; slow ran a second time, to 20 samples after EN, where its last pairs were 113 uV apart |
+| model, fault `hold_output_source` | typ / slow / fast | agreement 1.070 % / not settled, last pairs 55.8 mV apart / 0.294 % |
+| gm_offset | typ, 20 seeds | offset_mv 0.0088 to 0.1218 |
 | flow | (its own slow and fast corners) | setup 3.186 ns, hold 0.115 ns, 0 violations, 174 uW at the fast Liberty corner, vectorless |
 | logic | typ | failures 0, unknown_outputs 0 |
 
-The channel benches ran 13 to 14 minutes each, test mode 9, the model bench
-6 to 8 and each gm_offset seed about 3.8; the rows were done after 23.6
-minutes, and the faults' model runs ran two at a time after them, the Miller
-fault's slow corner twice.
+The channel benches ran 14 to 15 minutes each, test mode 9 to 10, the model
+bench 8 to 11 and each gm_offset seed about 3.7; the rows were done after
+24.5 minutes, and the faults' model runs ran two at a time after them, the
+Miller fault's slow corner twice. Channel and test mode read exactly as in
+the CI run of 3bcf170 below, since neither deck changed.
+
+The CI run of commit 3bcf170, with the smooth clock in every bench and
+gm_offset at the default charge floor, met the same 23 rows in 43 min 58 s
+and 226 minutes of CPU (13,496 s user). Its gm_offset read 0.0041 to 0.1276
+mV, its model bench 0.159 / 0.412 / 0.357 % of agreement, and the Miller
+fault 1.152 / 1.648 / 0.985 %, slow after a second run of 20 samples, and
+the output-source fault 1.162 % at typical and 65.3 mV apart at slow.
 
 The CI run of commit eefa460, before the charge floor and the second model
 fault, met the same 23 rows in 47 min 31 s and 249 minutes of CPU (14,820 s
@@ -57,30 +66,12 @@ user). There the channel read Vo at +0.25 / +0.2 / -0.2 as 225.33 / 180.33 /
 the model's transistors read 180.34 / 180.57 / 180.70 mV. An earlier run of
 f39f512, before the split F select, took 58 min 15 s and 267 minutes of CPU.
 
-### Test mode, VALID and the open sensor
-
-| Run | Command | Figures |
-|---|---|---|
-| testmode-typ | `signoff sim signoff/laucap.toml testmode --corner typ` (first step of 12 samples) | gain_error_pct 0.167, reading_error_mv 0.392, offset_mv -0.092, Vo 180.20 / -180.38 mV, L 0.88, hold CM offset 5.74 mV |
-| testmode-uncoupled | `make run-testmode-uncoupled` (first step of 12 samples) | gain_error_pct 0.163, reading_error_mv 0.378, offset_mv -0.085, Vo 180.20 / -180.37 mV, L 0.70, hold CM offset 5.74 mV |
-| channel-weak-crossing | `signoff sim signoff/laucap.toml channel --corner slow --at vdd=3.0 --at temp=125` | gain_error_pct 0.290, reading_error_mv 0.968, offset_mv 0.393, wakeup_us 13.75, valid_after_en_us 14.60, valid_error_mv 0.0074, power_mw 0.572, L 0.69, hold CM offset 36.3 mV |
-| open-sensor | `make run-open-sensor` | Vo 180.19 mV before the opening, drift 0.466 mV a sample (15.6 mV over the 24 samples open), back within 0.1 % of full scale 9 samples after EN rose (limit 16), Vo 180.28 mV after |
-
-With the stators on the references, the test-mode pair is 0.004 % apart
-against the 0.05 % that the design review asks. With VALID eight samples
-after the reset, the first VALID at the weak crossing marks a Vo 0.007 mV
-from its settled value, inside the 0.225 mV that VALID stands for. The
-open-sensor run keeps the sensor off for 24 samples, not 2 ms, because 2 ms
-of the whole channel would take about 19 hours of one core. At the rate it
-showed, Vo would move about 0.75 V in 2 ms and reach the edge of the stators'
-drive range after about 1.9 ms. The recovery after EN does not depend on how
-far Vo had drifted, because the wake-up reset clears the integrator.
-
 ### Mismatch, three seeds at typical
 
 `make run-mismatch`, run as `signoff sim runs/mismatch.toml channel testmode
---corner typ -j 6 --out build/mismatch` on the sources of commit 3bcf170
-(those of the CI run above), extracted core, 70 minutes of CPU for the six runs:
+--corner typ -j 6 --out build/mismatch` on the sources of commit 3bcf170,
+whose channel and test-mode decks differ from the present ones only in
+comments, extracted core, 70 minutes of CPU for the six runs:
 
 | Seed | Channel gain_error_pct | reading_error_mv | offset_mv | hold CM offset, mV | valid_error_mv | Test gain_error_pct | reading_error_mv | hold CM offset, mV |
 |---|---|---|---|---|---|---|---|---|
