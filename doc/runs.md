@@ -201,8 +201,9 @@ The CI run of eefa460 (reltol 1e-4 alone) read the channel at typical as
 225.33 / 180.33 / -180.38 mV with a gain error of 0.201 %, test mode as
 180.33 / -180.30 mV, gm_offset's seeds 1 and 2 as 0.0386 / 0.0203 mV (gain
 per sample 3.25 / 4.58), and power-down as 0.0803237 / 0.0567162 uA in 252 s.
-The transients of the channel, test mode and model take chgtol 1e-13; the
-gm_offset bench keeps the default (notes, transient tolerance).
+The transients of the channel, test mode and model took chgtol 1e-13 at
+first, and gm_offset kept the default until its clock was changed (below, and
+notes, transient tolerance).
 
 ## Runs before the model and the test sequencer
 
