@@ -21,7 +21,6 @@ VMID = 1.5
 VREF = 0.9
 C_SENSOR = 1e-12
 CLOCK = 25.6e6
-PERIOD = 1 / CLOCK
 SLOT = 0.5 / CLOCK
 T_INT = 20 * SLOT
 T_SAMPLE = 64 * SLOT
@@ -297,9 +296,8 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "vrefp refp_src 0 pwl(0 0 50n 2.4)", "rrefp refp_src refp 50",
               "vrefn refn_src 0 pwl(0 0 50n 0.6)", "rrefn refn_src refn 50",
               f"vvcm vcm_src 0 pwl(0 0 50n {VMID})", "rvcm vcm_src vcm 50", "",
-              "* clock with 1 ns edges from a source with breakpoints, pins through 50 ohm",
-              f"vclk clk_src 0 pulse(0 {{vddl}} {PERIOD - 0.5e-9:.8g} 1n 1n {PERIOD / 2 - 1e-9:.8g} {PERIOD:.8g})",
-              "rclk clk_src clk 50",
+              "* smooth clock with 1 ns edges, pins through 50 ohm; the loop corrects an edge seen a step late",
+              f"bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*{CLOCK:g}*time)))", "rclk clk_src clk 50",
               "vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})", "rrst rst_src rst_n 50",
               "* EN rises ahead of the first sample boundary, which takes it",
               f"ven en_src 0 pwl(0 0 {EN_AT + 2e-9:.6g} 0 {EN_AT + 3e-9:.6g} {{vddl}})", "ren en_src en 50",
