@@ -252,8 +252,8 @@ covering test is part of later work, the table says so.
        After the model, test sequencer and flow joined, one run took 47 min
        31 s on 8 cores and 249 minutes of CPU. A charge floor of 0.1 pC in
        the transients then cut each by about 40 %, and with a second planted
-       model fault and a pulse clock in gm_offset and the model bench (R20)
-       one run took 49 min 59 s and 252 minutes of CPU, still over the 30
+       model fault and a pulse clock in gm_offset (R20) one run took
+       42 min 13 s and 220 minutes of CPU, still over the 30
        minutes and 200 minutes asked; both stand on the pending list.
        gm_offset's 20 seeds take about 74 minutes, and the two model faults
        rerun the model bench's channel transient at three corners after
@@ -267,10 +267,10 @@ covering test is part of later work, the table says so.
        the same seed read 0.02, 0.67 or 0.81 mV of offset, against a 0.5 mV
        limit, as the simulator's tolerances changed.
      - major
-     - gm_offset and the model bench's channel run take a pulse clock with
-       1 ns edges, whose corners are breakpoints. The channel and test-mode
-       benches, whose loop corrects the wander, keep the smooth source, which
-       takes a third less time.
+     - gm_offset takes a pulse clock with 1 ns edges, whose corners are
+       breakpoints. The channel, test-mode and model benches, whose loop
+       corrects the wander, keep the smooth source, which takes a third less
+       time.
      - Seeds 1 and 2 of gm_offset read within 0.005 mV of each other at
        reltol 1e-4 and 1e-5 and at chgtol 1e-13 and 1e-15 with the pulse
        clock (recorded runs); the ``offset`` row read 0.122 mV, worst of 20

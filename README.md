@@ -29,7 +29,7 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit 247ca60, with the shared documents beside it, an empty HOME and
+tree (commit 3d60494, with the shared documents beside it, an empty HOME and
 CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
@@ -43,7 +43,7 @@ the recorded runs beside CI are in `doc/runs.md`.
 | Gain error, test mode by pins | at most 1 % | 0.144 % | 0.347 % | 0.138 % | testmode, extracted core |
 | Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.444 mV | 1.041 mV | 0.724 mV | channel, extracted core |
 | Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model against transistors at dC/C = 0.2 | at most 1 % | 0.210 % | 0.359 % | 0.235 % | model and channel, extracted core |
+| Model against transistors at dC/C = 0.2 | at most 1 % | 0.159 % | 0.412 % | 0.357 % | model and channel, extracted core |
 | Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate from per-phase .noise |
 | Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.122 mV | | | gm_offset, transistors |
 | Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.00 us | 12.50 us | 12.50 us | channel, extracted core |
@@ -72,16 +72,16 @@ The planted circuit fault in the hold stage's Miller capacitors (a tenth of
 their size) is caught by the loops bench, and the planted logic fault (phi1
 decoded one period long) by the logic testbench. Two planted faults aim at
 a figure of the model. The Miller capacitors at six times their size are
-caught: the model's agreement with the transistors read 1.102 % at typical
-and 1.609 % at slow. The hold stage's output sources at a quarter of their
+caught: the model's agreement with the transistors read 1.152 % at typical
+and 1.648 % at slow. The hold stage's output sources at a quarter of their
 current are not caught and stand on the pending list: the agreement read
-1.070 % at typical, but at slow the faulty channel's last pairs were 56 mV
+1.162 % at typical, but at slow the faulty channel's last pairs were 65 mV
 apart and it did not settle within the run, and sign-off counts a bench that stops as no catch.
 
-That CI run took 49 min 59 s on 8 cores and 252 minutes of CPU, against the
+That CI run took 42 min 13 s on 8 cores and 220 minutes of CPU, against the
 30 minutes and 200 minutes that the simulation budget asks; the pending list
-holds this. A run without the pulse clock took 226 minutes, but its gm_offset
-figures depended on the simulator's tolerances (design review, R20). Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for
+holds this. The gm_offset bench takes a pulse clock, without which its figures
+depended on the simulator's tolerances (design review, R20). Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for
 `laucap`, where all 23 rows were met and three of the four planted faults
 were caught.
 
@@ -139,7 +139,7 @@ minute), and its OpenROAD flow to a routed block (about three minutes):
     make flow
 
 The channel model with its block runs and one transistor run at dC/C = 0.2
-(about eight minutes of one core):
+(about six minutes of one core):
 
     signoff sim signoff/laucap.toml model --corner typ
 

@@ -103,7 +103,7 @@ so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of CI named in the project's
-runs record (commit 247ca60), at the corners of the specification: typical (tt,
+runs record (commit 3d60494), at the corners of the specification: typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
 3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
 source column says what was simulated: "extracted" is the whole channel in
@@ -120,7 +120,7 @@ estimate, since ngspice has no periodic noise analysis.
 | Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.444 mV | 1.041 mV | 0.724 mV | extracted |
 | Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.039 mV | 0.177 mV | 0.201 mV | extracted |
 | Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.210 % | 0.359 % | 0.235 % | model and extracted |
+| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.159 % | 0.412 % | 0.357 % | model and extracted |
 | Loop gain L | from block runs | 0.4 to 1.5 (design window) | 0.93 | 0.77 | 1.12 | model |
 | Output noise | 10 Hz to 1 kHz, 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate |
 | Gm residual offset | worst of 20 fixed seeds | at most 0.5 mV, typical | 0.122 mV | | | transistors |

@@ -15,48 +15,45 @@ blocks are unchanged. Its last changes are a charge floor of 0.1 pC (chgtol
 1e-13) in the channel, test-mode and model transients, a 10 ns step in the
 power-down bench, a second run of the model bench's channel when its last
 pairs still creep, and a second planted model fault (the hold stage's Miller
-capacitors at 6 pF), and a pulse clock in the gm_offset bench and the model
-bench's channel run. The runs below were made on it, each with `-j 1`, and
+capacitors at 6 pF), and a pulse clock in the gm_offset bench. The runs below were made on it, each with `-j 1`, and
 most beside other runs.
 
 ### Sign-off run of CI
 
-`/usr/bin/time -v bash .ci/run` in a clean clone of commit 247ca60, with the
+`/usr/bin/time -v bash .ci/run` in a clean clone of commit 3d60494, with the
 shared documents beside it, HOME set to an empty folder and CI=true, on 8
-cores with nothing else running: exit status 0, 49 min 59 s of wall time and
-252 minutes of CPU (15,050 s user, 100 s system). `make test` passed 178
+cores with nothing else running: exit status 0, 42 min 13 s of wall time and
+220 minutes of CPU (13,115 s user, 90 s system). `make test` passed 178
 tests. `signoff run signoff/gm.toml` ended SIGNOFF PASS. `signoff run
-signoff/laucap.toml` met all 23 rows in about 24.5 minutes and ended SIGNOFF
-OPEN: three of the four planted faults were caught (the hold stage's Miller
-capacitors at a tenth and at six times their size, and the logic fault). The
-fourth, the hold stage's output sources at a quarter of their current, was
-not: its bench stopped at slow, where the faulty channel's last pairs were
-56 mV apart. It stands on the pending list. Its figures are in the README's
-table and the datasheet; beside them it gave:
+signoff/laucap.toml` met all 23 rows and ended SIGNOFF OPEN: three of the
+four planted faults were caught (the hold stage's Miller capacitors at a
+tenth and at six times their size, and the logic fault). The fourth, the hold
+stage's output sources at a quarter of their current, was not: its bench
+stopped at slow, where the faulty channel's last pairs were 65 mV apart. It
+stands on the pending list. Its figures are in the README's table and the
+datasheet; beside them it gave:
 
 | Bench | Corner | Figures |
 |---|---|---|
 | channel | typ / slow / fast | Vo at +0.25 225.31 / 226.09 / 225.29 mV, at +0.2 180.44 / 180.93 / 180.72 mV, at -0.2 -180.36 / -180.57 / -180.32 mV; offset_mv 0.039 / 0.177 / 0.201; valid_after_en_us 14.59; valid_error_mv 0.118 / 0.048 / 0.166; L 0.75 / 0.73 / 0.58; hold CM offset 5.7 / 10.8 / 10.5 mV |
 | testmode | typ / slow / fast | reading_error_mv 0.262 / 0.769 / 0.385, offset_mv 0.002 / 0.143 / -0.137 |
-| model | typ / slow / fast | transistor Vo 180.38 / 180.65 / 180.42 mV against the model's 180.00; last pairs 13 / 121 / 8 uV apart; L 0.931 / 0.770 / 1.117 |
-| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.102 / 1.609 / 0.838 %; transistor Vo 182.00 / 182.94 / 181.52 mV; slow ran a second time, to 20 samples after EN, where its last pairs were 113 uV apart |
-| model, fault `hold_output_source` | typ / slow / fast | agreement 1.070 % / not settled, last pairs 55.8 mV apart / 0.294 % |
+| model | typ / slow / fast | transistor Vo 180.29 / 180.74 / 180.64 mV against the model's 180.00; last pairs 18 / 235 / 25 uV apart; L 0.931 / 0.770 / 1.117 |
+| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.152 / 1.648 / 0.985 %; transistor Vo 182.10 / 183.02 / 181.79 mV; slow ran a second time, to 20 samples after EN |
+| model, fault `hold_output_source` | typ / slow / fast | agreement 1.162 % / not settled, last pairs 65.3 mV apart / 0.411 % |
 | gm_offset | typ, 20 seeds | offset_mv 0.0088 to 0.1218 |
 | flow | (its own slow and fast corners) | setup 3.186 ns, hold 0.115 ns, 0 violations, 174 uW at the fast Liberty corner, vectorless |
 | logic | typ | failures 0, unknown_outputs 0 |
 
-The channel benches ran 14 to 15 minutes each, test mode 9 to 10, the model
-bench 8 to 11 and each gm_offset seed about 3.7; the rows were done after
-24.5 minutes, and the faults' model runs ran two at a time after them, the
-Miller fault's slow corner twice. Channel and test mode read exactly as in
-the CI run of 3bcf170 below, since neither deck changed.
+The CI run of commit 247ca60 also had a pulse clock in the model bench's
+channel run. It took 49 min 59 s and 252 minutes of CPU (15,050 s user), with
+the same rows and faults met and missed; its model bench read 0.210 / 0.359 /
+0.235 % of agreement, the Miller fault 1.102 / 1.609 / 0.838 % and the
+output-source fault 1.070 % at typical and 55.8 mV apart at slow.
 
 The CI run of commit 3bcf170, with the smooth clock in every bench and
-gm_offset at the default charge floor, met the same 23 rows in 43 min 58 s
-and 226 minutes of CPU (13,496 s user). Its gm_offset read 0.0041 to 0.1276
-mV, its model bench 0.159 / 0.412 / 0.357 % of agreement, and the Miller
-fault 1.152 / 1.648 / 0.985 %, slow after a second run of 20 samples, and
-the output-source fault 1.162 % at typical and 65.3 mV apart at slow.
+gm_offset at the default charge floor, took 43 min 58 s and 226 minutes of
+CPU (13,496 s user). Its gm_offset read 0.0041 to 0.1276 mV; its other
+figures were those above.
 
 The CI run of commit eefa460, before the charge floor and the second model
 fault, met the same 23 rows in 47 min 31 s and 249 minutes of CPU (14,820 s

@@ -13,8 +13,7 @@ at chgtol 1e-15, and its gain per sample 1.8 to 4.6. The channel's loop
 tolerates it better, but its Vo at fast moved by up to 0.4 mV between
 simulator settings.
 
-Fix: in the gm_offset bench and the model bench's channel run, the clock is
-a pulse source with 1 ns edges, whose corners are breakpoints, so every edge
+Fix: in the gm_offset bench the clock is a pulse source with 1 ns edges, whose corners are breakpoints, so every edge
 is on time (the period then read 1250.000 ns).
 Seeds 1 and 2 of gm_offset then read 0.0125 and 0.1175 mV at reltol 1e-4,
 0.0099 and 0.1164 mV at reltol 1e-5, 0.0098 and 0.1169 mV at chgtol 1e-15,
@@ -30,3 +29,9 @@ test mode 696 s against 469 s. At fast, where the spread between simulator
 settings was largest, the smooth source's runs lay within 0.42 mV of a
 reltol 1e-5 run. The power-down bench keeps it too, since with EN low no
 phase depends on when an edge is seen.
+
+The model bench's channel run took the pulse source for one CI run (commit
+247ca60). Its agreement read 0.210 / 0.359 / 0.235 % at typical, slow and
+fast against 0.159 / 0.412 / 0.357 % with the smooth source, but with the two
+model faults it added about 25 minutes of CPU and put CI past what a 2-core
+machine finishes in 120 minutes, so it went back to the smooth source.

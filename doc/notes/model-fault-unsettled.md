@@ -24,9 +24,9 @@ Fix: the model bench runs a channel whose last pairs differ by more than
 0.4 mV but at most 1.6 mV once more, at its longest length of 20 samples
 after EN. With the 6 pF slip the second run at slow settled to 0.4 uV and read
 1.65 % of agreement, and typical read 1.15 % (runs record, model fault
-candidates), so this slip is planted as the model fault that is caught. With
-the pulse clock in the model bench, the sign-off run of CI read 1.102 % at
-typical and 1.609 % at slow. A swing as wide as the quarter-current slip's at
+candidates), so this slip is planted as the model fault that is caught. The
+sign-off runs of CI read the same, and 1.102 % and 1.609 % in the one run
+with a pulse clock in the model bench. A swing as wide as the quarter-current slip's at
 slow is not run again.
 
 # Model bench run length
