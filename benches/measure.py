@@ -14,6 +14,10 @@ import numpy as np
 
 FULL_SCALE = 0.225  # V, Vref * 0.25
 WAKE_BAND = 1e-3 * FULL_SCALE
+# a step is read only once its last two even-odd pairs agree within a fifth of
+# the 0.1 % band; a loop that leaves up to 0.6 of its error a sample then
+# holds its reading within 0.03 mV of the settled value
+SETTLE_BAND = 0.2 * WAKE_BAND
 SAMPLE = 1.25e-6
 # the plate-to-PM phase ends each sample; VALID is held low through wake-up
 CHANNEL_STROBE = "v(x_chip.pl_pm)"
@@ -149,6 +153,27 @@ def loop_gain(values):
     return 1.0 - float(np.median(ratios))
 
 
+def step_name(dcc):
+    return f"{dcc:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
+def step_reading(vo_pair, start, end, dcc, vref):
+    """Reading of one step of a staircase from its last even-odd pair.
+
+    The step has settled when that pair and the one before it, the pair of
+    the two samples before, differ by at most SETTLE_BAND. An unsettled step
+    keeps both pairs as its possible readings."""
+    if end - start < 4:
+        raise MeasureError("a step needs four samples for two even-odd pairs")
+    last, before = vo_pair[end - 1], vo_pair[end - 3]
+    moving = abs(last - before)
+    settled = moving <= SETTLE_BAND
+    readings = [last] if settled else [last, before]
+    error = max((reading - vref * dcc for reading in readings), key=abs)
+    return {"dcc": dcc, "vo": last, "error": error, "readings": readings, "moving": moving, "settled": settled,
+            "start": start, "end": end, "vref": vref}
+
+
 def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     """Figures of a staircase run: settled Vo of each step against Vref dC/C.
 
@@ -163,21 +188,27 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     for start, end in segments(dcc):
         if end - start < 4:
             continue
-        settled = vo_pair[end - 1]
-        ideal = s["vref"][end] * dcc[end - 1]
-        steps.append({"dcc": dcc[end - 1], "vo": settled, "error": settled - ideal,
-                      "start": start, "end": end, "vref": s["vref"][end]})
+        steps.append(step_reading(vo_pair, start, end, dcc[end - 1], s["vref"][end]))
     if len(steps) < 2:
-        raise MeasureError("fewer than two settled steps")
+        raise MeasureError("fewer than two steps of four samples")
     figures = {}
     plus = [x for x in steps if abs(x["dcc"] - 0.2) < 1e-3]
     minus = [x for x in steps if abs(x["dcc"] + 0.2) < 1e-3]
     if not plus or not minus:
-        raise MeasureError("the run has no settled step at dC/C = +0.2 and -0.2")
-    slope = (plus[0]["vo"] - minus[0]["vo"]) / (plus[0]["vref"] * 0.2 - minus[0]["vref"] * -0.2)
-    figures["gain_error_pct"] = abs(slope - 1) * 100
-    figures["offset_mv"] = (plus[0]["vo"] + minus[0]["vo"]) / 2 * 1e3
+        raise MeasureError("the run has no step at dC/C = +0.2 and -0.2")
+    plus, minus = plus[0], minus[0]
+    # an unsettled step is read at either of its last two pairs, whichever is worse
+    span = plus["vref"] * 0.2 - minus["vref"] * -0.2
+    slopes = [(high - low) / span for high in plus["readings"] for low in minus["readings"]]
+    figures["gain_error_pct"] = max(abs(slope - 1) for slope in slopes) * 100
+    figures["offset_mv"] = (plus["vo"] + minus["vo"]) / 2 * 1e3
     figures["reading_error_mv"] = max(abs(x["error"]) for x in steps) * 1e3
+    figures["unsettled_steps"] = sum(not x["settled"] for x in steps)
+    for x in steps:
+        figures[f"settle_mv_at_{step_name(x['dcc'])}"] = x["moving"] * 1e3
+        if not x["settled"]:
+            print(f"step {x['dcc']:+.2f} has not settled: its last two pairs differ by {x['moving'] * 1e3:.4f} mV, "
+                  f"more than {SETTLE_BAND * 1e3:.4f} mV", file=sys.stderr)
 
     # wake-up on the first step, from EN
     first = steps[0]
@@ -188,13 +219,16 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     figures["loop_gain"] = loop_gain(single[times > run_start])
     figures["hold_cm_offset_mv"] = float(np.mean(s["cm"][first["end"] - 1:first["end"] + 1])) * 1e3
     for x in steps:
-        figures[f"vo_mv_at_{x['dcc']:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")] = x["vo"] * 1e3
+        figures[f"vo_mv_at_{step_name(x['dcc'])}"] = x["vo"] * 1e3
     if not wake:
         return figures
 
+    # a first step that never stays in the band gives no wake-up time, and its row fails unmeasured
     outside = np.nonzero(np.abs(errors) > WAKE_BAND)[0]
-    if len(outside) and outside[-1] + 1 >= len(errors) - 1:
-        raise MeasureError("first step not settled to 0.1 % of full scale")
+    if not first["settled"] or (len(outside) and outside[-1] + 1 >= len(errors) - 1):
+        print("the first step does not stay within 0.1 % of full scale of its last pair: no wake-up time",
+              file=sys.stderr)
+        return figures
     settled_at = times[outside[-1] + 1] if len(outside) else times[0]
     figures["wakeup_us"] = (settled_at - run_start) * 1e6
 
@@ -304,7 +338,7 @@ def bench_testmode(folder):
     # the wake-up row is the channel's; here the first step is a test setting
     figures = conversion(data, parameter("vdd"), vddl, en, CHANNEL_STROBE, wake=False)
     keys = ("gain_error_pct", "reading_error_mv", "offset_mv", "loop_gain", "hold_cm_offset_mv", "vo_mv_at_p020",
-            "vo_mv_at_m020")
+            "vo_mv_at_m020", "unsettled_steps", "settle_mv_at_p020", "settle_mv_at_m020")
     return {key: figures[key] for key in keys}
 
 

@@ -185,11 +185,86 @@ def test_conversion_of_a_known_staircase():
 
 
 def test_conversion_reads_the_error_at_an_early_valid():
-    data, en_time, pair = staircase(loop=0.5, valid_sample=8)
+    data, en_time, pair = staircase(loop=0.5, valid_sample=8, steps=((0.25, 26), (0.2, 20), (-0.2, 20)))
     figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
-    expected = abs((pair[8] + pair[7]) / 2 - (pair[16] + pair[15]) / 2) * 1e3
+    expected = abs((pair[8] + pair[7]) / 2 - (pair[26] + pair[25]) / 2) * 1e3
     assert expected > 1
     assert figures["valid_error_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+# settled steps
+
+def last_pairs(pair, end):
+    """The last even-odd pair of a step that ends at pair index end, and the pair before it."""
+    return (pair[end + 1] + pair[end]) / 2, (pair[end - 1] + pair[end - 2]) / 2
+
+
+def test_settled_steps_are_read_at_their_last_pair():
+    data, en_time, pair = staircase()
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+    assert figures["unsettled_steps"] == 0
+    # L = 0.9 leaves 1e-2 of the error every two samples: 0.4 V * 0.9 * 1e-8 is far under the band
+    last, before = last_pairs(pair, 34)
+    assert figures["settle_mv_at_m020"] == pytest.approx(abs(last - before) * 1e3, abs=1e-6)
+    assert figures["settle_mv_at_m020"] < 1e-3
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_a_creeping_step_is_named_and_read_at_its_worse_pair(short_first, capsys):
+    # at L = 0.5 a 0.36 V step leaves 0.36 V * 0.5^6 = 5.6 mV after six samples, and 1.4 uV after eighteen
+    steps = ((0.25, 30), (0.2, 7), (-0.2, 18)) if short_first else ((0.25, 30), (0.2, 18), (-0.2, 7))
+    data, en_time, pair = staircase(loop=0.5, offset=0.0, steps=steps)
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+    assert figures["unsettled_steps"] == 1
+    creeping, settled = ("p020", "m020") if short_first else ("m020", "p020")
+    # the run's last sample carries no pair, so the last step ends a sample early
+    end_plus, end_minus = (36, 53) if short_first else (47, 53)
+    plus, plus_before = last_pairs(pair, end_plus)
+    minus, minus_before = last_pairs(pair, end_minus)
+    moving = abs(plus - plus_before) if short_first else abs(minus - minus_before)
+    assert figures[f"settle_mv_at_{creeping}"] == pytest.approx(moving * 1e3, rel=1e-3)
+    assert figures[f"settle_mv_at_{creeping}"] > 1
+    assert figures[f"settle_mv_at_{settled}"] < measure.SETTLE_BAND * 1e3
+    assert f"step {'+0.20' if short_first else '-0.20'} has not settled" in capsys.readouterr().err
+    # the pair before is farther from the target, and so from Vref dC/C
+    if short_first:
+        expected = abs((plus_before - minus) / 0.36 - 1) * 100
+    else:
+        expected = abs((plus - minus_before) / 0.36 - 1) * 100
+    assert figures["gain_error_pct"] == pytest.approx(expected, rel=1e-3)
+    assert figures["gain_error_pct"] > 1
+
+
+def test_a_step_reading_takes_the_worse_of_its_two_pairs_in_either_order():
+    vref = 0.9
+    for last, before in ((0.1805, 0.1801), (0.1801, 0.1805)):
+        pairs = np.array([0.1, 0.15, before, 0.17, last])
+        reading = measure.step_reading(pairs, 0, 5, 0.2, vref)
+        assert not reading["settled"]
+        assert reading["error"] == pytest.approx(0.5e-3, abs=1e-9)
+        assert reading["vo"] == last
+
+
+def test_a_step_within_the_band_is_settled():
+    band = measure.SETTLE_BAND
+    pairs = np.array([0.1, 0.15, 0.18, 0.17, 0.18 + 0.9 * band])
+    reading = measure.step_reading(pairs, 0, 5, 0.2, 0.9)
+    assert reading["settled"] and reading["readings"] == [pairs[-1]]
+    pairs[-1] = 0.18 + 1.1 * band
+    assert not measure.step_reading(pairs, 0, 5, 0.2, 0.9)["settled"]
+
+
+def test_a_step_of_three_samples_is_refused():
+    with pytest.raises(MeasureError):
+        measure.step_reading(np.array([0.1, 0.2, 0.3]), 0, 3, 0.2, 0.9)
+
+
+def test_an_unsettled_first_step_gives_no_wake_up_time(capsys):
+    data, en_time, _ = staircase(loop=0.5, steps=((0.25, 12), (0.2, 20), (-0.2, 20)))
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+    assert "wakeup_us" not in figures
+    assert figures["unsettled_steps"] == 1
+    assert "no wake-up time" in capsys.readouterr().err
 
 
 def test_conversion_without_wake_needs_no_valid():
