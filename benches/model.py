@@ -15,7 +15,7 @@ from benches.measure import MeasureError
 from benches import noise
 from benches.noise import controls, read_scalars, read_spectrum, run_deck
 from model import parameters
-from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct, settled_reading
+from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct
 
 VMID = 1.5
 VREF = 0.9
@@ -30,17 +30,16 @@ PROBE = 100e3
 HOLD_RESISTANCE = 1e10
 
 # channel run: EN is high before the first sample boundary, which starts two
-# samples of reset
+# samples of reset, so the first three samples after EN carry no signal
 EN_AT = 500e-9
 FIRST_BOUNDARY = 1406.25e-9
-WAKE_SAMPLES = 2
-SETTLING = 1e-4
+QUIET_SAMPLES = 3
 RESIDUE_MARGIN = 0.1
 FEWEST_SAMPLES_AFTER_EN = 8
 MOST_SAMPLES_AFTER_EN = 20
 FEWEST_READINGS = 6
-# the loop settles far below this, but reltol 1e-4 and the hold stage's common mode
-# leave up to a few tenths of a millivolt of wander between pairs
+# the agreement row allows 1 %, 1.8 mV at dC/C = 0.2; a run whose last two pairs
+# differ by more than 0.4 mV is read at the one farther from the model
 SETTLED = 0.4e-3
 # a run that is still creeping in by less than this runs again to the longest length
 CREEPING = 1.6e-3
@@ -256,17 +255,19 @@ def hold_ac_deck(header, netlist):
 # whole channel from EN, the bench sensor held at dC/C = 0.2
 
 def run_length(loop_gain):
-    """Samples after EN for the last pair to settle within SETTLING, from the model's loop gain.
+    """Samples after EN for the last two pairs to agree within half of SETTLED, from the model's loop gain.
 
-    The transistors' share left a sample, |1 - L|, ran up to 0.08 above the
-    model's at the three corners, so the run allows RESIDUE_MARGIN more."""
+    After k running samples the last two pairs differ by about Vo residue^(k - 2),
+    where residue is the share of the error left a sample. The transistors'
+    share ran up to 0.08 above the model's |1 - L| at the three corners, so the
+    run allows RESIDUE_MARGIN more."""
     if not 0 < loop_gain < 2:
         raise MeasureError(f"the model's loop gain {loop_gain:.3f} does not converge")
     residue = abs(1 - loop_gain) + RESIDUE_MARGIN
     if residue >= 1:
         raise MeasureError(f"the model's loop gain {loop_gain:.3f} leaves too much of the error each sample")
-    running = math.ceil(math.log(SETTLING) / math.log(residue))
-    samples = max(WAKE_SAMPLES + running + 2, FEWEST_SAMPLES_AFTER_EN)
+    running = 2 + math.ceil(math.log(SETTLED / 2 / (VREF * POINT)) / math.log(residue))
+    samples = max(QUIET_SAMPLES + running, FEWEST_SAMPLES_AFTER_EN)
     if samples > MOST_SAMPLES_AFTER_EN:
         raise MeasureError(f"the model's loop gain {loop_gain:.3f} needs {samples} samples after EN to settle")
     return samples
@@ -296,8 +297,11 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               "vrefp refp_src 0 pwl(0 0 50n 2.4)", "rrefp refp_src refp 50",
               "vrefn refn_src 0 pwl(0 0 50n 0.6)", "rrefn refn_src refn 50",
               f"vvcm vcm_src 0 pwl(0 0 50n {VMID})", "rvcm vcm_src vcm 50", "",
-              "* smooth clock with 1 ns edges, pins through 50 ohm; the loop corrects an edge seen a step late",
+              "* clock and pins through 50 ohm, 1 ns edges; a breakpoint 30 ps after every clock",
+              "* crossing lets the sequencer's input bridge see each edge on time",
               f"bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*{CLOCK:g}*time)))", "rclk clk_src clk 50",
+              f"vclock_marks clock_marks 0 pwl(0 0 30p 0 {SLOT + 30e-12:.7g} 1 {2 * SLOT + 30e-12:.7g} 0) r=30p",
+              "rclock_marks clock_marks 0 1k",
               "vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})", "rrst rst_src rst_n 50",
               "* EN rises ahead of the first sample boundary, which takes it",
               f"ven en_src 0 pwl(0 0 {EN_AT + 2e-9:.6g} 0 {EN_AT + 3e-9:.6g} {{vddl}})", "ren en_src en 50",
@@ -321,10 +325,23 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
     return "\n".join(lines + control(body))
 
 
-def transistor_vo(folder, vdd, vddl):
-    """Settled Vo of the channel run and the samples it came from."""
-    readings = transistor_readings(folder, vdd, vddl)
-    return settled_reading(readings, SETTLED), readings
+def agreement(model_vo, readings):
+    """|model - transistors| in % of the transistors' Vo, and the transistors' Vo.
+
+    A settled run is read at its last even-odd pair. A run whose last two
+    pairs differ by more than SETTLED is read at whichever of the two lies
+    farther from the model, so a channel that does not settle fails the row
+    instead of stopping the bench."""
+    step = last_pair_step(readings)
+    last = (readings[-2] + readings[-1]) / 2
+    before = (readings[-4] + readings[-3]) / 2
+    settled = step <= SETTLED
+    shares = []
+    for pair in ([last] if settled else [last, before]):
+        if pair == 0:
+            raise MeasureError("the transistors read Vo = 0")
+        shares.append(abs(model_vo - pair) / abs(pair) * 100)
+    return max(shares), float(last), settled
 
 
 def runs_again(readings, samples_after_en):
@@ -529,16 +546,17 @@ def main():
             samples_after_en = MOST_SAMPLES_AFTER_EN
             run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
             readings = transistor_readings(folder, vdd, vddl)
-        transistors = settled_reading(readings, SETTLED)
-        if transistors == 0:
-            raise MeasureError("the transistors read Vo = 0")
-        agreement = abs(model_vo - transistors) / abs(transistors) * 100
+        agreement_pct, transistors, settled = agreement(model_vo, readings)
     except (MeasureError, ModelError, parameters.ParameterError, OSError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
     print("model: Vo from the sample recursion with parameters from this corner's block runs")
-    print(f"agreement_pct = {agreement:.5g}")
+    if not settled:
+        print(f"the transistors' last two pairs differ by more than {SETTLED * 1e3:.2f} mV: "
+              "agreement read at the pair farther from the model", file=sys.stderr)
+    print(f"agreement_pct = {agreement_pct:.5g}")
+    print(f"transistor_unsettled = {0 if settled else 1}")
     print(f"nonlinearity_pct = {nonlinearity:.5g}")
     print(f"model_vo_mv = {model_vo * 1e3:.6g}")
     print(f"transistor_vo_mv = {transistors * 1e3:.6g}")

@@ -214,15 +214,6 @@ def last_pair_step(readings):
     return float(abs((readings[-2] + readings[-1] - readings[-4] - readings[-3]) / 2))
 
 
-def settled_reading(readings, tolerance):
-    """Vo from the last even and odd sample, once it agrees with the pair before."""
-    step = last_pair_step(readings)
-    if step > tolerance:
-        raise ModelError(f"the last two pairs differ by {step * 1e3:.4f} mV, "
-                         f"more than {tolerance * 1e3:.4f} mV: not settled")
-    return float((readings[-2] + readings[-1]) / 2)
-
-
 def load(path):
     from model.parameters import read
     try:

@@ -7,7 +7,7 @@ import pytest
 from benches import model as bench
 from benches.measure import MeasureError
 from model import parameters
-from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct, settled_reading
+from model.channel import Channel, ModelError, last_pair_step, nonlinearity_pct
 from model.parameters import ParameterError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -178,18 +178,45 @@ def test_nonlinearity_refuses_too_few_points_or_a_short_range():
         nonlinearity_pct(np.linspace(-0.25, 0.25, 21), vo, FULL_SCALE)
 
 
-# settled reading
+# agreement with the transistors
 
-def test_a_settled_reading_is_the_last_pair():
-    readings = [0.1, 0.17, 0.184, 0.176, 0.184, 0.176]
-    assert settled_reading(readings, 20e-6) == pytest.approx(0.18)
+def test_a_settled_run_is_read_at_its_last_pair():
+    readings = [0.1, 0.17, 0.1846, 0.1774, 0.1848, 0.1776]
+    share, vo, settled = bench.agreement(0.18, readings)
+    assert settled and vo == pytest.approx(0.1812)
+    assert share == pytest.approx(0.0012 / 0.1812 * 100)
 
 
-@pytest.mark.parametrize("step", [25e-6, -25e-6])
-def test_an_unsettled_pair_fails(step):
+@pytest.mark.parametrize("last_worse", [True, False])
+def test_a_swinging_run_is_read_at_its_worse_pair_in_either_order(last_worse):
+    # a quarter-current hold stage swung by tens of millivolts from pair to pair
+    near, far = 0.1830, 0.2490
+    pairs = (near, far) if last_worse else (far, near)
+    readings = [0.1, 0.17, pairs[0] + 0.05, pairs[0] - 0.05, pairs[1] + 0.05, pairs[1] - 0.05]
+    share, vo, settled = bench.agreement(0.18, readings)
+    assert not settled
+    assert vo == pytest.approx(pairs[1])
+    assert share == pytest.approx(0.069 / 0.249 * 100)
+
+
+def test_a_run_just_outside_the_settled_band_is_unsettled():
+    step = 1.01 * bench.SETTLED
     readings = [0.184, 0.176, 0.184 + step, 0.176 + step]
+    share, vo, settled = bench.agreement(0.18, readings)
+    assert not settled
+    assert share == pytest.approx(step / (0.18 + step) * 100)
+
+
+def test_a_run_that_reads_zero_fails():
+    with pytest.raises(MeasureError):
+        bench.agreement(0.18, [0.01, -0.01, 0.01, -0.01])
+
+
+def test_agreement_needs_four_finite_samples():
     with pytest.raises(ModelError):
-        settled_reading(readings, 20e-6)
+        bench.agreement(0.18, [0.18, 0.18, 0.18])
+    with pytest.raises(ModelError):
+        bench.agreement(0.18, [0.184, 0.176, np.nan, 0.176])
 
 
 @pytest.mark.parametrize("step", [3e-4, -3e-4])
@@ -201,11 +228,6 @@ def test_the_last_pair_step_is_between_pairs(step):
 def test_the_last_pair_step_needs_finite_samples():
     with pytest.raises(ModelError):
         last_pair_step([0.184, 0.176, np.nan, 0.176])
-
-
-def test_a_settled_reading_needs_four_samples():
-    with pytest.raises(ModelError):
-        settled_reading([0.18, 0.18, 0.18], 20e-6)
 
 
 # channel run
@@ -244,27 +266,29 @@ def channel_run(path, settle=0.1, count=11, drop=None):
 
 def test_the_channel_run_reads_its_last_pair(tmp_path):
     channel_run(tmp_path)
-    vo, readings = bench.transistor_vo(tmp_path, 3.3, 1.2)
+    readings = bench.transistor_readings(tmp_path, 3.3, 1.2)
     assert len(readings) == 11
+    _, vo, settled = bench.agreement(0.18, readings)
+    assert settled
     assert vo == pytest.approx(0.18 - 0.18 * (0.1 ** 9 + 0.1 ** 10) / 2, rel=1e-9)
 
 
-def test_an_unsettled_channel_run_fails(tmp_path):
+def test_an_unsettled_channel_run_is_flagged(tmp_path):
     channel_run(tmp_path, settle=0.5)
-    with pytest.raises(ModelError):
-        bench.transistor_vo(tmp_path, 3.3, 1.2)
+    _, _, settled = bench.agreement(0.18, bench.transistor_readings(tmp_path, 3.3, 1.2))
+    assert not settled
 
 
 def test_a_channel_run_without_a_vector_fails(tmp_path):
     channel_run(tmp_path, drop="v(x_chip.pl_pm)")
     with pytest.raises(MeasureError):
-        bench.transistor_vo(tmp_path, 3.3, 1.2)
+        bench.transistor_readings(tmp_path, 3.3, 1.2)
 
 
 def test_a_short_channel_run_fails(tmp_path):
     channel_run(tmp_path, count=5)
     with pytest.raises(MeasureError):
-        bench.transistor_vo(tmp_path, 3.3, 1.2)
+        bench.transistor_readings(tmp_path, 3.3, 1.2)
 
 
 # second run
@@ -295,12 +319,12 @@ def test_a_garbled_run_does_not_decide():
 # run length
 
 def test_run_length_follows_the_loop_gain():
-    # two samples of reset, ceil(ln 1e-4 / ln(|1 - L| + 0.1)) running ones, then the pair
-    assert bench.run_length(0.77) == 13
-    assert bench.run_length(1.117) == 11
-    assert bench.run_length(0.931) == 10
+    # three quiet samples, then 2 + ceil(ln(0.2 mV / 180 mV) / ln(|1 - L| + 0.1)) running ones
+    assert bench.run_length(0.77) == 12
+    assert bench.run_length(1.117) == 10
+    assert bench.run_length(0.931) == 9
     assert bench.run_length(1.0) == 8
-    assert bench.run_length(1.3) == 15
+    assert bench.run_length(1.3) == 13
 
 
 @pytest.mark.parametrize("loop_gain", [0.0, 2.0, 1.6, 0.4, 1.95])
