@@ -7,9 +7,11 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param tb=1406.25n
 .param tsample=1.25u
 * the first step from EN is full scale; the next ones land mid-phi1, while
-* S1, S2 and PM are all at F
-.param tstep1={tb + 13*tsample + 195n}
-.param tstep2={tb + 20*tsample + 195n}
+* S1, S2 and PM are all at F. Each step lasts one sample longer than the slow
+* corner needs for its last two pairs to settle; the first one also rides out
+* the next stage's first charge at VALID
+.param tstep1={tb + 19*tsample + 195n}
+.param tstep2={tb + 29*tsample + 195n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -24,11 +26,13 @@ vvcm vcm_src 0 pwl(0 0 50n {1.5 + vcm_shift})
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
-* a smooth clock with 1 ns edges: the sequencer sees each edge up to a time
-* step late, which the loop corrects, and a pulse source's breakpoints would
-* add half the run time
 bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
+* the sequencer's input bridge reads CLK only at time points, so a breakpoint
+* 30 ps after every crossing lets it see each edge on time; a pulse clock does
+* the same with four breakpoints a period at 40 % more run time
+vclock_marks clock_marks 0 pwl(0 0 30p 0 19.56125n 1 39.0925n 0) r=30p
+rclock_marks clock_marks 0 1k
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
 * EN rises 2 ns after a sample boundary, so it waits one whole sample
@@ -82,7 +86,7 @@ option chgtol=1e-13
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 35.26u uic
+tran 10n 52.76u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

@@ -6,8 +6,10 @@ testmode: test capacitors set by pins, no sensor, stator coupling to PM
 .param c_couple=20f
 .param tb=1406.25n
 .param tsample=1.25u
-* TEST_SIGN changes at a boundary; the sequencer takes it at the next one
-.param tsign={tb + 9*tsample + 100n}
+* TEST_SIGN changes at a boundary; the sequencer takes it at the next one.
+* Each step lasts one sample longer than the slow corner needs for its last
+* two pairs to settle
+.param tsign={tb + 16*tsample + 100n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -22,11 +24,13 @@ vvcm vcm_src 0 pwl(0 0 50n 1.5)
 rvcm vcm_src vcm 50
 
 * clock and pins through 50 ohm, 1 ns edges
-* a smooth clock with 1 ns edges: the sequencer sees each edge up to a time
-* step late, which the loop corrects, and a pulse source's breakpoints would
-* add half the run time
 bclk clk_src 0 v=v(vddl)/2*(1+tanh(14*sin(2*pi*25.6e6*time)))
 rclk clk_src clk 50
+* the sequencer's input bridge reads CLK only at time points, so a breakpoint
+* 30 ps after every crossing lets it see each edge on time; a pulse clock does
+* the same with four breakpoints a period at 40 % more run time
+vclock_marks clock_marks 0 pwl(0 0 30p 0 19.56125n 1 39.0925n 0) r=30p
+rclock_marks clock_marks 0 1k
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
 rrst rst_src rst_n 50
 * EN is high before the first sample boundary at tb, which takes it
@@ -67,7 +71,7 @@ option chgtol=1e-13
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
-tran 10n 22.76u uic
+tran 10n 37.76u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
