@@ -2,7 +2,8 @@ gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 .include ../analog/laucap_control.sp
 .include ../analog/gm.sp
 
-.param tb=1406.25n
+.include gm_offset_phases.sp
+
 .param tsample=1.25u
 .param cpm=4.6p
 .param cinj=46f
@@ -10,9 +11,8 @@ gm_offset: residual input offset of the auto-zeroed gm stage with its switches
 * a common-mode current into both summing nodes, zero in sign-off; a recorded
 * run sets it to show the gm stage's common-mode loop holding them near vcm
 .param cm_current=0
-* one sample to settle from the reset and two quiet ones, then three with a
-* known pm step in phi2 and phi3
-.param tdrive={tb + 6*tsample}
+* the step is read in the last two samples
+.param tdrive={tfirst + (samples - 2)*tsample}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -25,29 +25,13 @@ vrefp refp_src 0 pwl(0 0 50n 2.4)
 rrefp refp_src refp 50
 vrefn refn_src 0 pwl(0 0 50n 0.6)
 rrefn refn_src refn 50
-* clock with 1 ns edges from a source with breakpoints, so that every edge
-* reaches the sequencer on time; a smooth source let the phases wander by up
-* to a time step
-vclk clk_src 0 pulse(0 {vddl} 38.5625n 1n 1n 18.53125n 39.0625n)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 100n 0 101n {vddl})
-rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 {tb + 2n} 0 {tb + 3n} {vddl})
-ren en_src en 50
-vtest_en test_en 0 0
-vtest_sign test_sign 0 0
-vtest_run test_run 0 0
 
 * the hold stage's place: F at the reference midpoint through a driver's impedance
 vhold hold_src 0 pwl(0 0 50n 1.5)
 rhold_p hold_src vop 200
 rhold_n hold_src von 200
 
-* the sequencer, and the phase drivers of the blocks on this bench only
-x_sequencer clk rst_n en test_en test_sign test_run
-+ l_az l_pm_f l_st_f l_st_even l_st_odd l_pl_f l_pl_pm l_gm_int l_gm_sign l_int_cds l_int_run l_int_rst
-+ l_samp_a l_hold_a l_samp_b l_hold_b l_f_odd l_bank_f l_bank_a_p l_bank_a_n l_bank_b_p l_bank_b_n l_test_mode
-+ l_enable l_valid l_test_done laucap_sequencer
+* the phase drivers of this bench's switches, fed from the sequencer's phases
 x_vddl_detector vdda 0 vddl vddl_off vddl_detector
 x_drive_az vdda 0 vddl l_az az az_b vddl_off 0 phase_driver
 x_drive_pm_f vdda 0 vddl l_pm_f pm_f pm_f_b 0 vddl_off phase_driver
@@ -86,15 +70,14 @@ c_hold_n int_n 0 1p
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 when XSPICE parts are present, which near doubles
-* the time points at every switch edge; the clocked logic needs no tighter
-set xtrtol=7
-* the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
-option chgtol=1e-13
+* the drivers' femtocoulomb gate charges need no tighter step control than
+* 3 pC, but phi2 and phi3 integrate nearly equal charges that cancel in the
+* offset, so the step is held to 3 ns to integrate both alike
+option chgtol=3e-12
 set wr_vecnames
 set wr_singlescale
 save v(int_p) v(int_n) v(pl_pm) v(step) v(sum_p) v(sum_n) v(vcm) v(hold_b)
-tran 10n 12.68u uic
+tran 10n $&tstop 0 3n uic
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1

@@ -17,6 +17,10 @@ WAKE_BAND = 1e-3 * FULL_SCALE
 SAMPLE = 1.25e-6
 # the plate-to-PM phase ends each sample; VALID is held low through wake-up
 CHANNEL_STROBE = "v(x_chip.pl_pm)"
+# gm_offset's quiet samples must repeat those before them to within 0.01 mV at
+# pm; a run that has not settled reads far past the offset limit instead
+SETTLE_BAND = 1e-5
+UNSETTLED_MV = 100.0
 
 
 class MeasureError(Exception):
@@ -328,30 +332,40 @@ def bench_gm_offset(folder):
     vdd = parameter("vdd")
     t = column(data, "time")
     ends = crossings(t, column(data, "v(pl_pm)"), vdd / 2, falling=True)
-    if len(ends) < 8:
-        raise MeasureError("fewer than eight samples")
     at = ends - 1e-9
     diff = np.interp(at, t, column(data, "v(int_p)")) - np.interp(at, t, column(data, "v(int_n)"))
     step = np.interp(at, t, column(data, "v(step)"))
     # odd samples integrate with the gm sign flipped, signal and offset alike;
     # the parity is read inside phi3 from the hold pair that drives F, clear of its edges
     sign = np.where(np.interp(ends - 200e-9, t, column(data, "v(hold_b)")) > vdd / 2, -1.0, 1.0)
+    if np.any(sign[1:] == sign[:-1]):
+        raise MeasureError("the sample parity does not alternate")
     moves = np.diff(diff) * sign[1:]
     applied = step[1:]
     driven_at = np.nonzero(np.abs(applied) >= 1e-6)[0]
-    if len(driven_at) < 3 or driven_at[0] < 2:
+    if len(driven_at) < 2 or driven_at[0] < 4:
         raise MeasureError("too few samples with and without the step")
-    # an even and an odd sample before the step, and the two after its first;
-    # a pair cancels any move that does not follow the chop, as Vo's pairs do
+    # an even and an odd sample on each side of the step, and the pair before
+    # the quiet one; a pair cancels any move that does not follow the chop, as
+    # Vo's pairs do
     quiet = moves[driven_at[0] - 2:driven_at[0]]
-    driven = moves[driven_at[1:3]]
-    gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[1:3]]))
+    before = moves[driven_at[0] - 4:driven_at[0] - 2]
+    driven = moves[driven_at[:2]]
+    gain = float((np.mean(driven) - np.mean(quiet)) / np.mean(applied[driven_at[:2]]))
     if gain <= 0:
         raise MeasureError("the integrator moves against the applied step")
+    # each quiet sample against the one of its parity two samples before, at pm
+    settle = float(np.max(np.abs(quiet - before))) / gain
+    offset = abs(float(np.mean(quiet)) / gain)
+    if settle > SETTLE_BAND:
+        print(f"a quiet sample differs from the one before it of its parity by {settle * 1e3:.4f} mV at pm, more than "
+              f"{SETTLE_BAND * 1e3:g} mV; the offset of {offset * 1e3:.4f} mV is not settled and reads "
+              f"{UNSETTLED_MV:g} mV", file=sys.stderr)
+        offset = UNSETTLED_MV * 1e-3
     # summing-node common mode at the end of phi3, from the last quiet samples to the last sample
     cm = (np.interp(at, t, column(data, "v(sum_p)")) + np.interp(at, t, column(data, "v(sum_n)"))) / 2
     cm = cm - np.interp(at, t, column(data, "v(vcm)"))
-    return {"offset_mv": abs(float(np.mean(quiet)) / gain) * 1e3, "gain_per_sample": gain,
+    return {"offset_mv": offset * 1e3, "gain_per_sample": gain, "settle_mv": settle * 1e3,
             "summing_cm_mv": float(cm[-1]) * 1e3, "summing_cm_drift_mv": float(cm[-1] - cm[driven_at[0] - 2]) * 1e3}
 
 

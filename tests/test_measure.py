@@ -258,89 +258,131 @@ def test_command_exits_non_zero_on_a_missing_run_folder(monkeypatch, capsys):
 
 # gm offset
 
-def offset_run(offset_per_sample, gain, step=1e-3, unchopped=0.0):
+def offset_run(offset, gain, step=1e-3, unchopped=0.0, extra=None):
+    """A synthetic gm_offset run laid out as the deck: two reset samples, one to settle, two quiet pairs, then
+    the step in samples 7 and 8; extra adds a move to single samples."""
     per_sample = 640
     dt = SAMPLE / per_sample
-    total = 24
-    t = np.arange(0, total * SAMPLE, dt)
-    sample = np.floor(t / SAMPLE).astype(int)
+    total = 9
+    t = np.arange(0, total * SAMPLE + 20e-9, dt)
+    sample = np.minimum(np.floor(t / SAMPLE).astype(int), total - 1)
     slot = (t / SAMPLE - sample) * per_sample
-    applied = np.where(sample >= 17, step, 0.0)
-    # odd samples (from the first one on) integrate with the opposite sign
-    sign = np.where(np.arange(total) % 2 == 0, -1.0, 1.0)
-    moves = np.where(np.arange(total) >= 11, offset_per_sample, 0.0) + np.where(np.arange(total) >= 17, gain * step, 0.0)
+    index = np.arange(total)
+    applied = np.where(index >= 7, step, 0.0)
+    # odd samples integrate with the opposite sign
+    sign = np.where(index % 2 == 1, -1.0, 1.0)
+    moves = np.where(index >= 2, offset, 0.0) + gain * applied
+    if extra:
+        for k, value in extra.items():
+            moves[k] += value
     # a move that keeps its sign whatever the chop, as a summing-node leak would
-    level = np.cumsum(moves * sign + np.where(np.arange(total) >= 11, unchopped, 0.0))
-    diff = level[sample]
+    raw = moves * sign + np.where(index >= 2, unchopped, 0.0)
+    level = np.concatenate(([0.0], np.cumsum(raw)))
+    # the integrator ramps in phi2 and phi3 and carries an alternating kick
+    # until phi3, which a read at the wrong pl_pm edge would catch
+    ramp = np.clip((slot - 215) / 405, 0.0, 1.0)
+    kick = np.where(slot < 430, 20e-3 * sign[sample], 0.0)
+    diff = level[sample] + raw[sample] * ramp + kick
     return {
         "time": t,
         "v(int_p)": 1.5 + diff / 2,
         "v(int_n)": 1.5 - diff / 2,
-        "v(pl_pm)": np.where((slot >= 430) & (sample >= 1), 3.3, 0.0),
-        "v(step)": np.where(slot >= 210, applied, 0.0),
+        "v(pl_pm)": np.where((slot >= 430) & (t < total * SAMPLE), 3.3, 0.0),
+        "v(step)": np.where(slot >= 210, applied[sample], 0.0),
         "v(sum_p)": 1.5 + 2e-3 + diff * 1e-3,
         "v(sum_n)": 1.5 + 2e-3 - diff * 1e-3,
         "v(vcm)": np.full_like(t, 1.5),
-        "v(hold_b)": np.where(sample % 2 == 0, 3.3, 0.0),
+        "v(hold_b)": np.where((sample % 2 == 1) & (slot >= 10), 3.3, 0.0),
     }
+
+
+def gm_offset(tmp_path, monkeypatch, data):
+    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return measure.bench_gm_offset(str(tmp_path))
 
 
 def test_gm_offset_of_a_known_drift(tmp_path, monkeypatch):
     # 1.35 mV a sample at 2.7 per volt is 0.5 mV at pm
-    data = offset_run(1.35e-3, 2.7)
-    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    figures = measure.bench_gm_offset(str(tmp_path))
+    figures = gm_offset(tmp_path, monkeypatch, offset_run(1.35e-3, 2.7, extra={2: 5e-3}))
     assert figures["offset_mv"] == pytest.approx(0.5, rel=0.02)
     assert figures["gain_per_sample"] == pytest.approx(2.7, rel=0.02)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=1e-4)
     assert figures["summing_cm_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["summing_cm_drift_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_gm_offset_sees_a_drifting_summing_node(tmp_path, monkeypatch):
     data = offset_run(1.35e-3, 2.7)
-    drift = np.cumsum(np.diff(data["time"], prepend=0)) * 1e3
+    drift = data["time"] * 1e3
     data["v(sum_p)"] = data["v(sum_p)"] + drift
     data["v(sum_n)"] = data["v(sum_n)"] + drift
-    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    figures = measure.bench_gm_offset(str(tmp_path))
-    # 1 mV per us from the end of sample 14 to the end of sample 22, the last whole one
-    assert figures["summing_cm_drift_mv"] == pytest.approx(8 * 1.25, rel=0.02)
+    figures = gm_offset(tmp_path, monkeypatch, data)
+    # 1 mV per us from the end of sample 4 to the end of sample 8, the last
+    assert figures["summing_cm_drift_mv"] == pytest.approx(4 * 1.25, rel=0.02)
 
 
 def test_gm_offset_is_blind_to_a_move_that_ignores_the_chop(tmp_path, monkeypatch):
-    data = offset_run(1.35e-3, 2.7, unchopped=1e-3)
-    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert measure.bench_gm_offset(str(tmp_path))["offset_mv"] == pytest.approx(0.5, rel=0.02)
+    figures = gm_offset(tmp_path, monkeypatch, offset_run(1.35e-3, 2.7, unchopped=1e-3))
+    assert figures["offset_mv"] == pytest.approx(0.5, rel=0.02)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_gm_offset_of_either_sign_is_a_magnitude(tmp_path, monkeypatch):
-    data = offset_run(-2.7e-3, 2.7)
-    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    assert measure.bench_gm_offset(str(tmp_path))["offset_mv"] == pytest.approx(1.0, rel=0.02)
+    figures = gm_offset(tmp_path, monkeypatch, offset_run(-2.7e-3, 2.7))
+    assert figures["offset_mv"] == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("late", [3, 4])
+def test_gm_offset_takes_the_worse_parity_to_settle(tmp_path, monkeypatch, late):
+    # 0.054 mV on one sample before the quiet pair is 0.02 mV at pm, and
+    # 0.0135 mV on the other sample of that pair 0.005 mV
+    early = 7 - late
+    figures = gm_offset(tmp_path, monkeypatch, offset_run(1.35e-3, 2.7, extra={late: 0.054e-3, early: 0.0135e-3}))
+    assert figures["settle_mv"] == pytest.approx(0.02, rel=0.02)
+    assert figures["offset_mv"] == measure.UNSETTLED_MV
+
+
+def test_gm_offset_reads_a_run_settled_inside_the_band(tmp_path, monkeypatch):
+    figures = gm_offset(tmp_path, monkeypatch, offset_run(1.35e-3, 2.7, extra={5: 0.0135e-3}))
+    assert figures["settle_mv"] == pytest.approx(0.005, rel=0.02)
+    # the quiet pair also sets the gain, 2.69325 per sample
+    assert figures["offset_mv"] == pytest.approx(0.50376, rel=1e-3)
 
 
 def test_gm_offset_undoes_the_sign_of_odd_samples(tmp_path, monkeypatch):
     # read without the parity, the alternating moves would average to nothing
     data = offset_run(1.35e-3, 2.7)
     data["v(hold_b)"] = np.zeros_like(data["time"])
-    write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     with pytest.raises(MeasureError):
-        measure.bench_gm_offset(str(tmp_path))
+        gm_offset(tmp_path, monkeypatch, data)
 
 
 def test_gm_offset_refuses_a_step_that_moves_the_wrong_way(tmp_path, monkeypatch):
-    data = offset_run(1e-3, -2.7)
+    with pytest.raises(MeasureError):
+        gm_offset(tmp_path, monkeypatch, offset_run(1e-3, -2.7))
+
+
+def test_gm_offset_refuses_a_run_without_both_quiet_pairs(tmp_path, monkeypatch):
+    data = offset_run(1.35e-3, 2.7)
+    keep = data["time"] >= 3 * SAMPLE
+    with pytest.raises(MeasureError):
+        gm_offset(tmp_path, monkeypatch, {name: values[keep] for name, values in data.items()})
+
+
+def test_gm_offset_refuses_a_run_without_the_parity(tmp_path, monkeypatch):
+    data = offset_run(1.35e-3, 2.7)
+    del data["v(hold_b)"]
+    with pytest.raises(MeasureError):
+        gm_offset(tmp_path, monkeypatch, data)
+
+
+def test_gm_offset_refuses_a_garbled_file(tmp_path, monkeypatch):
+    data = offset_run(1.35e-3, 2.7)
     write(tmp_path / "gm_offset.dat", list(data), np.column_stack(list(data.values())))
-    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    text = (tmp_path / "gm_offset.dat").read_text().splitlines()
+    text[4000] = text[4000].replace("e", "x", 1)
+    (tmp_path / "gm_offset.dat").write_text("\n".join(text) + "\n")
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     with pytest.raises(MeasureError):
         measure.bench_gm_offset(str(tmp_path))
