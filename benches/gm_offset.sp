@@ -70,9 +70,10 @@ c_hold_n int_n 0 1p
 
 .control
 set num_threads=1
-* the drivers' femtocoulomb gate charges need no tighter step control than
-* 3 pC, but phi2 and phi3 integrate nearly equal charges that cancel in the
-* offset, so the step is held to 3 ns to integrate both alike
+* a 3 pC charge floor keeps the drivers' edges cheap, and steps of at most
+* 3 ns keep the offset within a few microvolts of a reltol 1e-5 run at
+* typical; at slow and fast the floor leaves it up to 0.015 mV off (notes,
+* gm offset step control)
 option chgtol=3e-12
 set wr_vecnames
 set wr_singlescale

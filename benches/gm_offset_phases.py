@@ -60,10 +60,10 @@ def parse(text, slots):
     if len(rows) != slots:
         raise PhaseError(f"the testbench printed {len(rows)} of {slots} half periods")
     levels = []
-    for index, (slot, bits) in enumerate(rows):
-        if int(slot) != index or len(bits) != len(names) or set(bits) - {"0", "1"}:
-            raise PhaseError(f"half period {index}: '{slot} {bits}' is not a row of known levels")
-        levels.append({name: int(bit) for name, bit in zip(names, bits)})
+    for index, row in enumerate(rows):
+        if len(row) != 2 or row[0] != str(index) or len(row[1]) != len(names) or set(row[1]) - {"0", "1"}:
+            raise PhaseError(f"half period {index}: '{' '.join(row)}' is not a row of known levels")
+        levels.append({name: int(bit) for name, bit in zip(names, row[1])})
     missing = [name for name in SIGNALS if name not in names]
     if missing:
         raise PhaseError(f"the sequencer has no output {', '.join(missing)}")

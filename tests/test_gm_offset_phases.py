@@ -94,6 +94,12 @@ def test_parse_refuses_an_unknown_level():
         phases.parse(sequencer_text([(0, "0" * 15), (1, "x" + "0" * 14)], names), 2)
 
 
+def test_parse_refuses_a_row_without_its_levels():
+    names = " ".join(phases.SIGNALS)
+    with pytest.raises(PhaseError):
+        phases.parse(sequencer_text([(0, "0" * 15), (1, "")], names), 2)
+
+
 def test_parse_refuses_a_short_run():
     names = " ".join(phases.SIGNALS)
     with pytest.raises(PhaseError):
