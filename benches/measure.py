@@ -23,7 +23,7 @@ SAMPLE = 1.25e-6
 CHANNEL_STROBE = "v(x_chip.pl_pm)"
 # gm_offset's quiet samples must repeat those before them to within 0.01 mV at
 # pm; a run that has not settled reads far past the offset limit instead
-SETTLE_BAND = 1e-5
+OFFSET_SETTLE_BAND = 1e-5
 UNSETTLED_MV = 100.0
 
 
@@ -391,9 +391,9 @@ def bench_gm_offset(folder):
     # each quiet sample against the one of its parity two samples before, at pm
     settle = float(np.max(np.abs(quiet - before))) / gain
     offset = abs(float(np.mean(quiet)) / gain)
-    if settle > SETTLE_BAND:
+    if settle > OFFSET_SETTLE_BAND:
         print(f"a quiet sample differs from the one before it of its parity by {settle * 1e3:.4f} mV at pm, more than "
-              f"{SETTLE_BAND * 1e3:g} mV; the offset of {offset * 1e3:.4f} mV is not settled and reads "
+              f"{OFFSET_SETTLE_BAND * 1e3:g} mV; the offset of {offset * 1e3:.4f} mV is not settled and reads "
               f"{UNSETTLED_MV:g} mV", file=sys.stderr)
         offset = UNSETTLED_MV * 1e-3
     # summing-node common mode at the end of phi3, from the last quiet samples to the last sample
