@@ -83,6 +83,9 @@ set num_threads=1
 set xtrtol=7
 * the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
 option chgtol=1e-13
+* at reltol 1e-4 the pairs at the fast corner swing by up to 0.25 mV with a
+* period of four samples, a pattern of the solver's own that vanishes at 5e-5
+option reltol=5e-5
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)

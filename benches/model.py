@@ -41,8 +41,6 @@ FEWEST_READINGS = 6
 # the agreement row allows 1 %, 1.8 mV at dC/C = 0.2; a run whose last two pairs
 # differ by more than 0.4 mV is read at the one farther from the model
 SETTLED = 0.4e-3
-# a run that is still creeping in by less than this runs again to the longest length
-CREEPING = 1.6e-3
 
 # integrator and hold outputs are swept to twice the full-scale difference
 SWING = np.round(np.linspace(-0.9, 0.9, 37), 6)
@@ -344,16 +342,6 @@ def agreement(model_vo, readings):
     return max(shares), float(last), settled
 
 
-def runs_again(readings, samples_after_en):
-    """Whether a run should be repeated at the longest length.
-
-    The hold stage's common mode can creep in more slowly than the model's L
-    foresees, and a longer run settles it. A run that swings by more than
-    CREEPING between pairs is not settling, and is not run again."""
-    step = last_pair_step(readings)
-    return samples_after_en < MOST_SAMPLES_AFTER_EN and SETTLED < step <= CREEPING
-
-
 def transistor_readings(folder, vdd, vddl):
     """Vo at the end of each phi3 after EN."""
     data = measure.load(folder / "model_channel.dat")
@@ -542,10 +530,6 @@ def main():
         samples_after_en = run_length(channel.loop_gain())
         run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
         readings = transistor_readings(folder, vdd, vddl)
-        if runs_again(readings, samples_after_en):
-            samples_after_en = MOST_SAMPLES_AFTER_EN
-            run_deck(folder, "model_channel", channel_deck(header, netlist, root, folder, samples_after_en))
-            readings = transistor_readings(folder, vdd, vddl)
         agreement_pct, transistors, settled = agreement(model_vo, readings)
     except (MeasureError, ModelError, parameters.ParameterError, OSError, ValueError) as error:
         print(f"error: model: {error}", file=sys.stderr)

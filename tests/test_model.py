@@ -291,31 +291,6 @@ def test_a_short_channel_run_fails(tmp_path):
         bench.transistor_readings(tmp_path, 3.3, 1.2)
 
 
-# second run
-
-def creeping(step, count=12):
-    vo = np.full(count, 0.18) + np.where(np.arange(count) % 2 == 0, 4e-3, -4e-3)
-    vo[-2:] += step
-    return vo
-
-
-@pytest.mark.parametrize("step, again", [(0.3e-3, False), (0.5e-3, True), (-0.5e-3, True), (1.5e-3, True),
-                                         (2e-3, False), (49e-3, False)])
-def test_a_run_creeping_in_runs_again(step, again):
-    assert bench.runs_again(creeping(step), 13) is again
-
-
-def test_a_run_at_the_longest_length_does_not_run_again():
-    assert bench.runs_again(creeping(0.5e-3), bench.MOST_SAMPLES_AFTER_EN) is False
-
-
-def test_a_garbled_run_does_not_decide():
-    readings = creeping(0.5e-3)
-    readings[-1] = np.nan
-    with pytest.raises(ModelError):
-        bench.runs_again(readings, 13)
-
-
 # run length
 
 def test_run_length_follows_the_loop_gain():
