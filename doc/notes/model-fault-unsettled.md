@@ -36,3 +36,13 @@ left the fast corner's last two pairs 0.35 mV apart in the CI run of f39f512,
 near the 0.4 mV settled check. The run length went back to 1e-4 (13 / 10 / 11
 samples after the first boundary at slow / typical / fast by the model's L),
 and the CI run of eefa460 read 27 / 152 / 60 uV at typical / slow / fast.
+
+Later fix: the model bench no longer stops on a run that has not settled. It
+reads such a run at whichever of its last two pairs lies farther from the
+model, prints `transistor_unsettled = 1`, which a row of the project's
+configuration holds at zero, and runs no second, longer channel. With the
+quarter-current slip at slow the last pairs lay 61.6 mV apart and the
+agreement read 33.5 %, so the slip is caught there as a failing figure. The
+6 pF Miller slip at slow, which had needed the second run, now reads 1.82 %
+at the worse of its last two pairs, which lay 0.65 mV apart after 12 samples
+(runs record, settled steps).

@@ -1,0 +1,36 @@
+# Settled pairs that still wandered
+
+Once the staircase steps had to prove they settled within 45 uV, the pairs
+of a settled step were found to wander by more than that. With the smooth
+clock the channel at fast moved by up to 0.36 mV and test mode by up to
+0.30 mV between its last two pairs, and the channel at typical by 0.17 mV.
+
+Cause, first part: the sequencer's input bridge reads CLK only at the
+solver's time points, so each phase edge came up to a time step late and the
+sample period ran from 1245 to 1255 ns. The loop corrects the Vo that such a
+sample gives, but each sample carries the hold stage's common-mode offset with
+alternating sign (about ±14 mV at fast), and a window a few nanoseconds long
+or short leaves a different share of it in each pair.
+
+Fix: a source that drives nothing but a resistor puts a breakpoint 30 ps
+after every clock crossing, so each edge reaches the sequencer on time. A
+pulse clock with 1 ns edges does the same, but its four breakpoints a period
+cost 43 % more CPU in test mode at fast (426 s against 298 s), against 13 %
+for the breakpoints (336 s). A pulse clock also left the hold stage's common
+mode jumping between two levels from sample to sample at slow, which moved
+the pairs by up to 0.11 mV. With the breakpoints, once settled, the pairs of
+the slow and typical runs of both benches and of test mode at fast move by
+less than 12 uV.
+
+Cause, second part: the channel at fast still swung by up to 0.25 mV between
+pairs, in a pattern of four samples that began when the bench sensor's
+capacitors were switched to the second step and never decayed. Test mode at
+the same corner showed none of it. The same deck at reltol 5e-5 or 1e-5, or
+at chgtol 1e-14, settled to within 11 uV, so the pattern is the solver's own
+at reltol 1e-4. Tying the unused sensor capacitors to their stators in place
+of leaving them floating did not change it.
+
+Fix: the channel deck runs at reltol 5e-5 (1048 s of CPU at typical against
+858 s at 1e-4); test mode and the model bench's channel run stay at the
+configuration's 1e-4. These runs are in the recorded runs, under settled
+steps.
