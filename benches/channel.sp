@@ -7,11 +7,11 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param tb=1406.25n
 .param tsample=1.25u
 * the first step from EN is full scale; the next ones land mid-phi1, while
-* S1, S2 and PM are all at F. Each step lasts one sample longer than the slow
-* corner needs for its last two pairs to settle; the first one also rides out
-* the next stage's first charge at VALID
-.param tstep1={tb + 19*tsample + 195n}
-.param tstep2={tb + 29*tsample + 195n}
+* S1, S2 and PM are all at F. The first step rides out the next stage's first
+* charge at VALID, and each of the others lasts one sample longer than the
+* slow corner needs for its last two pairs to settle
+.param tstep1={tb + 18*tsample + 195n}
+.param tstep2={tb + 28*tsample + 195n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -89,7 +89,7 @@ option reltol=5e-5
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 52.76u uic
+tran 10n 51.51u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"

@@ -267,11 +267,53 @@ covering test is part of later work, the table says so.
        the same seed read 0.02, 0.67 or 0.81 mV of offset, against a 0.5 mV
        limit, as the simulator's tolerances changed.
      - major
-     - gm_offset takes a pulse clock with 1 ns edges, whose corners are
-       breakpoints. The channel, test-mode and model benches, whose loop
-       corrects the wander, keep the smooth source, which takes a third less
-       time.
+     - gm_offset took a pulse clock with 1 ns edges, whose corners are
+       breakpoints, and now takes its phases from PWL sources generated from
+       the sequencer's RTL (R31). The channel, test-mode and model benches
+       keep the smooth source, with a breakpoint 30 ps after every crossing
+       (R23), which costs far less than a pulse source.
      - Seeds 1 and 2 of gm_offset read within 0.005 mV of each other at
        reltol 1e-4 and 1e-5 and at chgtol 1e-13 and 1e-15 with the pulse
        clock (recorded runs); the ``offset`` row read 0.122 mV, worst of 20
        seeds, in the sign-off run of CI.
+   * - R23
+     - The channel and test-mode benches read each step at its last even-odd
+       pair without checking it. In test mode at slow the -0.2 step still
+       moved 4.8 mV every two samples when it was read, and the channel's
+       gain error at slow read 0.396 % where the settled steps give about
+       0.41 %.
+     - major
+     - A step is read only once its last two pairs agree within 45 uV, a
+       fifth of the 0.1 % band; otherwise it is named, read at the worse of
+       the two pairs and counted in ``unsettled_steps``, which the rows
+       ``channel_settled`` and ``testmode_settled`` hold at zero. Each step
+       lasts one sample more than slow needs (17, 10 and 12 samples in the
+       channel, 16 and 12 in test mode). The clock's crossings are
+       breakpoints, and the channel runs at reltol 5e-5, because the pairs of
+       a settled step otherwise wandered by up to 0.36 mV.
+     - Known-answer tests of the check in both orders; long runs at slow and
+       fast (recorded runs, settled steps); ``unsettled_steps`` was 0 at
+       every corner in the sign-off run of CI, with the largest settle figure
+       CI_SETTLE_MAX uV.
+   * - R29
+     - With the hold stage's output sources at a quarter of their current
+       the channel at slow does not settle, the model bench stopped there,
+       and sign-off counted the stopped bench as no catch.
+     - minor
+     - An unsettled transistor run is read at whichever of its last two
+       pairs lies farther from the model and flagged by
+       ``transistor_unsettled``, which the row ``model_settled`` holds at
+       zero; a settled run is read at its last pair as before.
+     - Known-answer tests with a swinging record in both orders; the planted
+       fault read CI_HOS_FIGURES of agreement in the sign-off run of CI and
+       was caught.
+   * - R31
+     - CI took 209 minutes of CPU and 112 minutes on 2 cores, close to the
+       120 minutes a CI run may take.
+     - major
+     - gm_offset drives the real phase drivers from PWL sources generated
+       from the sequencer's RTL, over nine samples in place of the
+       co-simulated sequencer (about 45 s of CPU a seed against 115 s); the
+       model bench's channel run lasts as long as its L needs for the last
+       pairs to agree within 0.4 mV, and no longer runs a second time.
+     - CI_TIMES

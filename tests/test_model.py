@@ -294,12 +294,12 @@ def test_a_short_channel_run_fails(tmp_path):
 # run length
 
 def test_run_length_follows_the_loop_gain():
-    # three quiet samples, then 2 + ceil(ln(0.2 mV / 180 mV) / ln(|1 - L| + 0.1)) running ones
-    assert bench.run_length(0.77) == 12
-    assert bench.run_length(1.117) == 10
+    # three quiet samples, then 2 + ceil(ln(0.4 mV / 180 mV) / ln(|1 - L| + 0.1)) running ones
+    assert bench.run_length(0.77) == 11
+    assert bench.run_length(1.117) == 9
     assert bench.run_length(0.931) == 9
     assert bench.run_length(1.0) == 8
-    assert bench.run_length(1.3) == 13
+    assert bench.run_length(1.3) == 12
 
 
 @pytest.mark.parametrize("loop_gain", [0.0, 2.0, 1.6, 0.4, 1.95])

@@ -92,11 +92,11 @@ were caught.
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block: bias, gm_core (the drawn leaf) and its wrapper gm, integrator, hold, bridge, testcap, level_shifter, vddl_detector; `laucap_control.sp` (sequencer, VDDL detector and one phase driver, a buffer and a level shifter, a control) and `laucap.sp` (the channel) join them |
-| `logic/` | the phase and test sequencer in SystemVerilog, the one-vector wrapper that ngspice's d_cosim runs, and the sequencer's reference model, self-checking testbench and reset test |
+| `logic/` | the phase and test sequencer in SystemVerilog, the one-vector wrapper that ngspice's d_cosim runs, and the sequencer's reference model, self-checking testbench, reset test and the testbench that prints its outputs slot by slot |
 | `model/` | the Python model of the channel (numpy only) and its parameter file format |
 | `flow/` | the script, configuration and constraints that take the sequencer through the kit's stock OpenROAD flow |
 | `layout/` | the KLayout script that draws the Gm core from the kit's PCells |
-| `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, the noise estimator, and the model, logic and flow benches |
+| `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, the noise estimator, the model, logic and flow benches, and `gm_offset_phases.py`, which generates the gm_offset bench's phase sources (`gm_offset_phases.sp`) from the sequencer's RTL |
 | `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
 | `runs/` | configurations of the recorded runs that CI does not make: the crossings of the ranges, the mismatch runs of the whole channel, the noise checks and the open-sensor run |
 | `scripts/` | the plate-double and crossing runs, and the plots |

@@ -7,7 +7,129 @@ a run says "extracted core", and the schematic elsewhere.
 
 ## Runs of the present tree
 
-The present tree adds to the one below the channel model and its bench, the
+The present tree adds to the one below a settle check on every step of the
+channel and test-mode staircases, with steps sized for the slow corner, a
+breakpoint 30 ps after every clock crossing in the whole-channel transients,
+reltol 5e-5 in the channel transient, the gm_offset bench's phases from PWL
+sources generated from the sequencer's RTL in place of the co-simulated
+sequencer, and a model bench that reads an unsettled transistor run at its
+worse pair instead of stopping and runs it only as long as its L needs. The
+analog blocks and the sequencer are unchanged.
+
+### Sign-off runs of CI
+
+CI_SECTION
+
+### Settled steps
+
+The staircases before the settle check, run with `signoff sim
+signoff/laucap.toml BENCH --corner C -j 1` on commit 7e4ebdc (smooth clock,
+reltol 1e-4), with the last two pairs of each step and the CPU:
+
+| Run | CPU | Last two pairs apart, mV (+0.25 / +0.2 / -0.2) | gain_error_pct |
+|---|---|---|---|
+| channel typ | 486 s | 0.165 / 0.006 / 0.317 | 0.225 |
+| channel slow | 520 s | 0.089 / 0.406 / 3.875 | 0.396 |
+| channel fast | 520 s | 0.214 / 0.361 / 0.568 | 0.291 |
+| testmode typ | 343 s | (+0.2 / -0.2) 0.004 / 0.420 | 0.144 |
+| testmode slow | 337 s | 0.501 / 4.803 | 0.347 |
+| testmode fast | 316 s | 0.038 / 0.300 | 0.138 |
+
+Copies of the decks with longer steps (channel 18, 16 and 16 pairs, test mode
+18 and 18) gave the lengths that each step needs; a step needs the pairs from
+its start after which its last two pairs stay within 45 uV.
+
+| Run | Clock | CPU | Pairs needed (first / second / third step) | gain_error_pct |
+|---|---|---|---|---|
+| channel slow | pulse, 1 ns edges | 1344 s | never (pairs jump by up to 0.11 mV) / 16 / 11 | 0.401 |
+| channel fast | pulse | 1317 s | 15 / 7 / never (0.078 mV in the last pair) | 0.221 |
+| testmode slow | pulse | 986 s | never / 17 | 0.384 |
+| testmode fast | pulse | 958 s | 16 / 16 | 0.254 |
+| channel slow | breakpoints after each crossing | 1045 s | 16 / 9 / 11 | 0.427 |
+| channel fast | breakpoints | 879 s | 15 / never / never (a four-sample swing of up to 0.25 mV) | 0.250 |
+| testmode slow | breakpoints | 728 s | 15 / 11 | 0.430 |
+| testmode fast | breakpoints | 619 s | 15 / 8 | 0.176 |
+
+Test mode at fast with the deck's lengths before the settle check, run side
+by side to compare the clocks: smooth 295 s, breakpoints 333 s and pulse 422 s
+of CPU, with gain_error_pct 0.138, 0.187 and 0.258 %. The smooth run's last
+two -0.2 pairs lay 0.30 mV apart and the breakpoint run's 2 uV.
+
+The channel deck as set (17, 10 and 12 pairs, breakpoints) at fast, each on a
+copy of the configuration or the deck with one setting changed:
+
+| Setting | CPU | settle_mv (+0.25 / +0.2 / -0.2) | gain_error_pct |
+|---|---|---|---|
+| reltol 1e-4, unused sensor capacitors tied to their stators | 835 s | 0.0016 / 0.213 / 0.172 | 0.293 |
+| reltol 5e-5 (the deck's) | 907 s | 0.0010 / 0.0107 / 0.0026 | 0.221 |
+| reltol 1e-5 | 1421 s | 0.0058 / 0.0002 / 0.0014 | 0.225 |
+| chgtol 1e-14 | 1185 s | 0.0003 / 0.0019 / 0.0020 | 0.226 |
+
+At typical the same deck took 858 s at reltol 1e-4 (gain_error_pct 0.198,
+settle figures at most 1.5 uV) and 1048 s at 5e-5 (0.203 %); at slow 1069 s
+at 5e-5 (0.407 %, settle figures 2.3 / 2.6 / 12.9 uV). Test mode as set (16
+and 12 pairs, breakpoints, reltol 1e-4) took 591 / 658 / 605 s at typical /
+slow / fast and read 0.181 / 0.432 / 0.181 %, with settle figures of at most
+10.7 uV. The notes on the unsettled steps and on the pair wander give the
+causes.
+
+### Model bench and its faults
+
+The model bench with its run length from L and the breakpoints, each with
+`signoff sim signoff/laucap.toml model --corner C -j 1` beside five other
+runs: agreement 0.177 / 0.382 / 0.299 % at typical / slow / fast after 9 / 12
+/ 10 samples from EN, last pairs 114 / 103 / 15 uV apart, in 246 / 303 / 252
+s. On copies with the planted faults, at slow: the hold stage's output
+sources at a quarter read 33.5 % at the worse of two pairs 61.6 mV apart
+(253 s), and the Miller capacitors at 6 pF read 1.82 % at the worse of two
+pairs 0.65 mV apart (318 s). Before, the Miller slip at slow ran its channel a
+second time to 20 samples and read 1.57 % in 637 s.
+
+### gm_offset phases from generated sources
+
+The gm_offset bench takes its 15 phases from PWL sources that
+`benches/gm_offset_phases.py` generates from the sequencer's RTL in Icarus,
+in place of the co-simulated sequencer, over 9 samples with a 3 ns largest
+step and a 3 pC charge floor (notes, gm offset step control). Every edge
+of the drivers' outputs matched the co-simulated bench's slot for slot, to
+14 ps. Side by side with `signoff sim signoff/laucap.toml gm_offset --corner
+typ --samples 2 -j 1`, the old bench took 129 s of CPU a seed and the new one
+48 s (14,550 Newton iterations against 39,482). The 20 seeds at typical,
+before (7e4ebdc) and after, in mV and gain per sample:
+
+| Seed | Before | After | Gain before | Gain after |
+|---|---|---|---|---|
+| 1 | 0.0139 | 0.0136 | 4.0943 | 4.0908 |
+| 2 | 0.1218 | 0.1173 | 3.9905 | 3.9950 |
+| 3 | 0.0197 | 0.0188 | 3.9321 | 3.9298 |
+| 4 | 0.0088 | 0.0066 | 4.0786 | 4.0760 |
+| 5 | 0.0298 | 0.0289 | 3.9466 | 3.9440 |
+| 6 | 0.0698 | 0.0689 | 4.0322 | 4.0280 |
+| 7 | 0.0308 | 0.0309 | 4.0606 | 4.0616 |
+| 8 | 0.0542 | 0.0488 | 3.8320 | 3.8360 |
+| 9 | 0.0493 | 0.0467 | 3.8476 | 3.8440 |
+| 10 | 0.0724 | 0.0701 | 3.8142 | 3.8120 |
+| 11 | 0.0284 | 0.0220 | 4.1123 | 4.1184 |
+| 12 | 0.0320 | 0.0286 | 4.1945 | 4.1974 |
+| 13 | 0.0416 | 0.0385 | 4.0940 | 4.0919 |
+| 14 | 0.0394 | 0.0408 | 3.9009 | 3.8972 |
+| 15 | 0.0851 | 0.0776 | 3.8630 | 3.8632 |
+| 16 | 0.0361 | 0.0318 | 3.9800 | 3.9810 |
+| 17 | 0.0608 | 0.0613 | 3.9648 | 3.9645 |
+| 18 | 0.0259 | 0.0315 | 3.8793 | 3.8921 |
+| 19 | 0.0161 | 0.0134 | 4.0694 | 4.0668 |
+| 20 | 0.0766 | 0.0733 | 4.1632 | 4.1655 |
+
+Its settle figure read 0.2 to 2.9 uV against the 10 uV bound. Seeds 2, 5, 8,
+11, 15 and 18 run at reltol 1e-5, chgtol 1e-14 and steps of at most 1 ns lay
+within 0.0065 mV of the new figures and within 0.0062 mV of the old ones. At
+the slow and fast nominal the bench reads 0.0968 and 0.0191 mV, against
+0.0821 and 0.0280 mV at those tight settings, because of the charge floor;
+the row is set at typical alone.
+
+## Runs before the settle check
+
+The tree below adds to the one before it the channel model and its bench, the
 test sequencer with synchronisers on every test pin, its self-checking bench,
 reset test and OpenROAD flow, VALID eight samples after the reset instead of
 seven, and the stators resting on the references in test mode. The analog

@@ -28,9 +28,14 @@ capacitors were switched to the second step and never decayed. Test mode at
 the same corner showed none of it. The same deck at reltol 5e-5 or 1e-5, or
 at chgtol 1e-14, settled to within 11 uV, so the pattern is the solver's own
 at reltol 1e-4. Tying the unused sensor capacitors to their stators in place
-of leaving them floating did not change it.
+of leaving them floating did not change it, nor did 1 kohm in each sensor
+switch. reltol 7e-5 settled too, and chgtol 3e-13 with reltol 5e-5 cut the
+CPU by 30 % but moved Vo at -0.2 by 0.2 mV and read the gain error at
+typical 0.08 % low.
 
 Fix: the channel deck runs at reltol 5e-5 (1048 s of CPU at typical against
-858 s at 1e-4); test mode and the model bench's channel run stay at the
-configuration's 1e-4. These runs are in the recorded runs, under settled
+858 s at 1e-4); test mode stays at the configuration's 1e-4. The model
+bench's channel run keeps the smooth clock and 1e-4, because it allows 0.4 mV
+between its last two pairs and the breakpoints would cost it 7 % (257 s
+against 239 s at typical). These runs are in the recorded runs, under settled
 steps.

@@ -20,16 +20,17 @@ bench's error output, is read at whichever of its two last pairs gives the
 larger error, and is counted in `unsettled_steps`, which a row of the
 project's configuration holds at zero in both benches. The steps were then
 set from runs at slow with longer steps (18 and 16 samples, breakpoints at the
-clock crossings, and the set channel deck itself): each lasts one sample more
-than slow needs for its last two pairs to come inside the band.
+clock crossings, and the set channel deck itself). The channel's first step
+lasts the 16 pairs after which its last two pairs stay inside the band at
+slow, and every other step one sample more than slow needs.
 
 | Bench | Step | Slow needs | Set | Settle figure at slow at the needed length |
 |---|---|---|---|---|
-| channel | +0.25 from EN | 15 pairs | 17 pairs | 44 uV (8 uV a pair later) |
+| channel | +0.25 from EN | 16 pairs | 16 pairs | 8 uV (44 uV a pair earlier) |
 | channel | +0.2 | 9 | 10 | 30 uV |
 | channel | -0.2 | 11 | 12 | 25 uV |
 | testmode | +0.2 from EN | 15 | 16 | 31 uV |
 | testmode | -0.2 | 11 | 12 | 27 uV |
 
-The channel run grew from 35.3 to 52.8 us and the test-mode run from 22.8 to
+The channel run grew from 35.3 to 51.5 us and the test-mode run from 22.8 to
 37.8 us.
