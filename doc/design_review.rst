@@ -254,7 +254,8 @@ covering test is part of later work, the table says so.
        the transients then cut each by about 40 %, and with a second planted
        model fault and a pulse clock in gm_offset (R20) one run took
        42 min 13 s and 220 minutes of CPU, still over the 30
-       minutes and 200 minutes asked; both stand on the pending list.
+       minutes and 200 minutes asked; both stood on the pending list until
+       the changes of R31 brought a run inside its budget.
        gm_offset's 20 seeds take about 74 minutes, and the two model faults
        rerun the model bench's channel transient at three corners after
        every other check. reltol 1e-3, 2e-4 and the KLU solver were tried as well: only
@@ -286,15 +287,16 @@ covering test is part of later work, the table says so.
      - A step is read only once its last two pairs agree within 45 uV, a
        fifth of the 0.1 % band; otherwise it is named, read at the worse of
        the two pairs and counted in ``unsettled_steps``, which the rows
-       ``channel_settled`` and ``testmode_settled`` hold at zero. Each step
-       lasts one sample more than slow needs (17, 10 and 12 samples in the
-       channel, 16 and 12 in test mode). The clock's crossings are
-       breakpoints, and the channel runs at reltol 5e-5, because the pairs of
-       a settled step otherwise wandered by up to 0.36 mV.
+       ``channel_settled`` and ``testmode_settled`` hold at zero. The channel's
+       first step lasts the 16 pairs that slow needs and each other step one
+       sample more (10 and 12 in the channel, 16 and 12 in test mode). The
+       clock's crossings are breakpoints in both benches, and the channel
+       runs at reltol 5e-5, because the pairs of a settled step otherwise
+       wandered by up to 0.36 mV.
      - Known-answer tests of the check in both orders; long runs at slow and
        fast (recorded runs, settled steps); ``unsettled_steps`` was 0 at
-       every corner in the sign-off run of CI, with the largest settle figure
-       CI_SETTLE_MAX uV.
+       every corner in the sign-off run of CI at 1031a30, where the last two
+       pairs of every step agreed within 11 uV.
    * - R29
      - With the hold stage's output sources at a quarter of their current
        the channel at slow does not settle, the model bench stopped there,
@@ -305,15 +307,21 @@ covering test is part of later work, the table says so.
        ``transistor_unsettled``, which the row ``model_settled`` holds at
        zero; a settled run is read at its last pair as before.
      - Known-answer tests with a swinging record in both orders; the planted
-       fault read CI_HOS_FIGURES of agreement in the sign-off run of CI and
-       was caught.
+       fault read 1.132 % of agreement at typical and 31.4 % at slow, where its
+       last pairs lay 58.6 mV apart, in the sign-off run of CI at 1031a30,
+       and was caught.
    * - R31
      - CI took 209 minutes of CPU and 112 minutes on 2 cores, close to the
        120 minutes a CI run may take.
      - major
      - gm_offset drives the real phase drivers from PWL sources generated
        from the sequencer's RTL, over nine samples in place of the
-       co-simulated sequencer (about 45 s of CPU a seed against 115 s); the
+       co-simulated sequencer (48 s of CPU a seed against 129 s); the
        model bench's channel run lasts as long as its L needs for the last
        pairs to agree within 0.4 mV, and no longer runs a second time.
-     - CI_TIMES
+     - Whole CI runs in clean clones (recorded runs): 19 min 56 s and 115.2
+       minutes of CPU on 8 cores at 1031a30, and 27 min 38 s and 157.5
+       minutes at c2e2cc9, a run in which every bench took 30 to 50 % longer
+       on the same machine; 1 h 6 min 28 s and 130.1 minutes of CPU on 2
+       cores (``taskset -c 0,1``) at 1031a30, with the same figures as the
+       8-core run.

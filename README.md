@@ -29,8 +29,8 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit 3d60494, with the shared documents beside it, an empty HOME and
-CI=true), which runs `signoff run` on `signoff/gm.toml` and
+tree (commit 1031a30, on 8 cores, with the shared documents beside it, an
+empty HOME and CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
 loads; signoff's table calls such a mixed netlist "the schematic". The
@@ -39,14 +39,14 @@ the recorded runs beside CI are in `doc/runs.md`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Gain error, normal mode | at most 1 % | 0.225 % | 0.396 % | 0.291 % | channel, extracted core |
-| Gain error, test mode by pins | at most 1 % | 0.144 % | 0.347 % | 0.138 % | testmode, extracted core |
-| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.444 mV | 1.041 mV | 0.724 mV | channel, extracted core |
+| Gain error, normal mode | at most 1 % | 0.204 % | 0.413 % | 0.221 % | channel, extracted core |
+| Gain error, test mode by pins | at most 1 % | 0.181 % | 0.432 % | 0.181 % | testmode, extracted core |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | channel, extracted core |
 | Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model against transistors at dC/C = 0.2 | at most 1 % | 0.159 % | 0.412 % | 0.357 % | model and channel, extracted core |
+| Model against transistors at dC/C = 0.2 | at most 1 % | 0.135 % | 0.541 % | 0.343 % | model and channel, extracted core |
 | Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate from per-phase .noise |
-| Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.122 mV | | | gm_offset, transistors |
-| Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.00 us | 12.50 us | 12.50 us | channel, extracted core |
+| Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.117 mV | | | gm_offset, transistors |
+| Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.00 us | 12.50 us | 10.00 us | channel, extracted core |
 | Active power (sequencer not included) | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | channel, extracted core |
 | Power-down current at 3.6 V, 125 C | at most 2 uA, fast | | | 0.080 uA | powerdown, schematic |
 | Power-down current with VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | powerdown, schematic |
@@ -58,32 +58,38 @@ the recorded runs beside CI are in `doc/runs.md`.
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Setup / hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.186 / 0.115 ns | | | flow, routed |
 | Violations after detailed routing | 0 | 0 | | | flow, routed |
+| Staircase steps not settled, channel / test mode | 0 | 0 / 0 | 0 / 0 | 0 / 0 | channel and testmode, extracted core |
+| Model bench's transistor run not settled | 0 | 0 | 0 | 0 | model |
 | Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.2 uS | gm.toml, extracted |
 
-Beside the rows, the channel read Vo = 225.31 / 180.44 / -180.36 mV at dC/C = +0.25, +0.2 and -0.2
-at typical, and VALID first rose 14.59 us after EN, when Vo was
-within 0.12 / 0.05 / 0.17 mV of its settled value (the full scale's 0.1 % is 0.225 mV).
-The model reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design
+Beside the rows, the channel read Vo = 225.43 / 180.37 / -180.35 mV at dC/C =
++0.25, +0.2 and -0.2 at typical. Each step is read only once its last two
+even-odd pairs agree within 45 uV, a fifth of the 0.1 % band; they agreed
+within 11 uV at every corner in both benches. VALID first rose 14.59 us after
+EN, when Vo was within 0.014 / 0.031 / 0.007 mV of its settled value. The
+model reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design
 window of 0.4 to 1.5. The sequencer's routed flow put its power at 174 uW
-(fast Liberty, vectorless), which the datasheet adds to the channel's
-power. The drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the
-planted layout fault (one load finger on the wrong side) is caught by LVS.
-The planted circuit fault in the hold stage's Miller capacitors (a tenth of
-their size) is caught by the loops bench, and the planted logic fault (phi1
-decoded one period long) by the logic testbench. Two planted faults aim at
-a figure of the model. The Miller capacitors at six times their size are
-caught: the model's agreement with the transistors read 1.152 % at typical
-and 1.648 % at slow. The hold stage's output sources at a quarter of their
-current are not caught and stand on the pending list: the agreement read
-1.162 % at typical, but at slow the faulty channel's last pairs were 65 mV
-apart and it did not settle within the run, and sign-off counts a bench that stops as no catch.
+(fast Liberty, vectorless), which the datasheet adds to the channel's power.
+The drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the planted
+layout fault (one load finger on the wrong side) is caught by LVS. The
+planted circuit fault in the hold stage's Miller capacitors (a tenth of their
+size) is caught by the loops bench, and the planted logic fault (phi1 decoded
+one period long) by the logic testbench. Two planted faults aim at a figure
+of the model, and both are caught. With the Miller capacitors at six times
+their size the model's agreement with the transistors read 1.106 / 1.813 /
+1.043 %, and with the hold stage's output sources at a quarter of their
+current 1.132 % at typical and 31.4 % at slow, where the faulty channel swings
+and is read at the worse of its last two pairs.
 
-That CI run took 42 min 13 s on 8 cores and 220 minutes of CPU, against the
-30 minutes and 200 minutes that the simulation budget asks; the pending list
-holds this. The gm_offset bench takes a pulse clock, without which its figures
-depended on the simulator's tolerances (design review, R20). Its verdicts were SIGNOFF PASS for `gm` and SIGNOFF OPEN for
-`laucap`, where all 23 rows were met and three of the four planted faults
-were caught.
+That CI run took 19 min 56 s on 8 cores and 115.2 minutes of CPU, inside the
+30 minutes and 150 minutes that the simulation budget allows. An earlier run
+of nearly the same tree took 27 min 38 s and 157.5 minutes, with every bench
+30 to 50 % slower on the same machine, so the CPU figure moves by that much
+from run to run. Its verdicts were SIGNOFF PASS for `gm` and for `laucap`,
+where all 26 rows were met and all four planted faults were caught. The same
+commit pinned to two cores (`taskset -c 0,1`) took 1 h 6 min 28 s and 130.1
+minutes of CPU, inside the 90 minutes asked of a 2-core machine, and printed
+the same figures.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -119,7 +125,7 @@ The run times below are those of the recorded runs in `doc/runs.md`, on one
 core each.
 
 The main job, the whole channel converting the bench sensor at the typical
-corner from EN, printing Vo at each step and its figures (about 12 minutes of
+corner from EN, printing Vo at each step and its figures (14 to 18 minutes of
 one core):
 
     make channel
@@ -139,7 +145,7 @@ minute), and its OpenROAD flow to a routed block (about three minutes):
     make flow
 
 The channel model with its block runs and one transistor run at dC/C = 0.2
-(about six minutes of one core):
+(about four minutes of one core):
 
     signoff sim signoff/laucap.toml model --corner typ
 

@@ -103,7 +103,7 @@ so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of CI named in the project's
-runs record (commit 3d60494), at the corners of the specification: typical (tt,
+runs record (commit 1031a30, on 8 cores), at the corners of the specification: typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
 3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
 source column says what was simulated: "extracted" is the whole channel in
@@ -111,22 +111,23 @@ ngspice with the Gm core extracted from its layout and the other blocks as
 schematics with estimated wire loads, "transistors" a bench of blocks at
 transistor level, "model" the Python model of the channel with parameters
 from block runs at the same corner, and "estimate" the per-phase .noise
-estimate, since ngspice has no periodic noise analysis.
+estimate, since ngspice has no periodic noise analysis. A settled Vo is the
+last even-odd pair of a step whose last two pairs agree within 45 uV.
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.225 % | 0.396 % | 0.291 % | extracted |
-| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.144 % | 0.347 % | 0.138 % | extracted |
-| Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.444 mV | 1.041 mV | 0.724 mV | extracted |
-| Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.039 mV | 0.177 mV | 0.201 mV | extracted |
+| Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.204 % | 0.413 % | 0.221 % | extracted |
+| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.181 % | 0.432 % | 0.181 % | extracted |
+| Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | extracted |
+| Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.006 mV | 0.010 mV | 0.008 mV | extracted |
 | Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.159 % | 0.412 % | 0.357 % | model and extracted |
+| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.135 % | 0.541 % | 0.343 % | model and extracted |
 | Loop gain L | from block runs | 0.4 to 1.5 (design window) | 0.93 | 0.77 | 1.12 | model |
 | Output noise | 10 Hz to 1 kHz, 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate |
-| Gm residual offset | worst of 20 fixed seeds | at most 0.5 mV, typical | 0.122 mV | | | transistors |
-| Wake-up | EN to Vo within 0.1 % of full scale, full-scale step | at most 40 us | 10.00 us | 12.50 us | 12.50 us | extracted |
+| Gm residual offset | worst of 20 fixed seeds | at most 0.5 mV, typical | 0.117 mV | | | transistors |
+| Wake-up | EN to Vo within 0.1 % of full scale, full-scale step | at most 40 us | 10.00 us | 12.50 us | 10.00 us | extracted |
 | First VALID after EN | EN 2 ns after a sample boundary | | 14.59 us | 14.59 us | 14.59 us | extracted |
-| Vo error at the first VALID | against the settled Vo | 0.225 mV (0.1 % of full scale) | 0.118 mV | 0.048 mV | 0.166 mV | extracted |
+| Vo error at the first VALID | against the settled Vo | 0.225 mV (0.1 % of full scale) | 0.014 mV | 0.031 mV | 0.007 mV | extracted |
 | Active power, channel | VDDA and VDDL, converting | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | extracted |
 | Active power, sequencer | 25.6 MHz, vectorless, fast Liberty | | 174 uW | | | routed flow |
 | Power-down current | EN low, from VDDA | at most 2 uA, fast | | | 0.080 uA | extracted |

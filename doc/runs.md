@@ -18,7 +18,59 @@ analog blocks and the sequencer are unchanged.
 
 ### Sign-off runs of CI
 
-CI_SECTION
+`/usr/bin/time -v bash .ci/run` in a clean clone, with the shared documents
+beside it, HOME set to an empty folder and CI=true, with nothing else
+running:
+
+| Commit | Cores | Wall time | CPU (user + system) | Verdicts |
+|---|---|---|---|---|
+| 1031a30 | 8 | 19 min 56 s | 115.2 min (6853 s + 56 s) | gm and laucap SIGNOFF PASS |
+| c2e2cc9 | 8 | 27 min 38 s | 157.5 min (9380 s + 69 s) | gm and laucap SIGNOFF PASS |
+| 1031a30 | 2 (`taskset -c 0,1`) | 1 h 6 min 28 s | 130.1 min (7750 s + 57 s) | gm and laucap SIGNOFF PASS |
+
+The 2-core run printed the same figures as the 8-core run of 1031a30, row
+for row and corner for corner (values.csv compared whole); its rows took
+3251 s and its planted faults 698 s of wall time.
+
+c2e2cc9 differs from 1031a30 in the model bench (breakpoints at the clock
+crossings, and a run one sample longer at slow and at fast) and in a channel
+first step one sample longer, together about 5 minutes of CPU. By the
+times of the run folders, every bench took 30 to 50 % longer in the earlier
+run (a channel run at typical 18.8 against 14.3 minutes, a gm_offset seed 58
+against 38 s), so the machine ran that much slower then. `make test` passed
+195 tests in both. In the run of 1031a30 the benches took, summed from their
+run folders: channel 42.9 minutes, testmode 27.5, gm_offset 12.6, model 9.6,
+the two model faults 16.1, flow 1.9 and the rest 3.7. Its figures are in the
+README's table and the datasheet, and beside them it gave:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| channel | typ / slow / fast | Vo at +0.25 225.43 / 226.10 / 225.49 mV, at +0.2 180.37 / 180.79 / 180.40 mV, at -0.2 -180.35 / -180.77 / -180.39 mV; offset_mv 0.006 / 0.010 / 0.008; settle figures at most 3.8 / 8.0 / 8.2 uV; valid_error_mv 0.014 / 0.031 / 0.007; hold CM offset 5.6 / 10.0 / 10.1 mV |
+| testmode | typ / slow / fast | Vo at +0.2 180.32 / 180.83 / 180.33 mV, at -0.2 -180.32 / -180.81 / -180.32 mV; settle figures at most 10.3 / 10.7 / 2.2 uV |
+| model | typ / slow / fast | transistor Vo 180.24 / 180.98 / 180.62 mV against the model's 180.00 after 9 / 11 / 9 samples, last pairs 146 / 263 / 119 uV apart; L 0.931 / 0.770 / 1.117 |
+| model, fault `hold_miller_size` | typ / slow / fast | agreement 1.106 / 1.813 / 1.043 %, last pairs 1.29 / 1.16 / 0.37 mV apart |
+| model, fault `hold_output_source` | typ / slow / fast | agreement 1.132 / 31.36 / 0.395 %, last pairs 0.04 / 58.6 / 0.25 mV apart |
+| gm_offset | typ, 20 seeds | offset_mv 0.0066 to 0.1173, the seeds as in the table under gm_offset phases |
+| flow | (its own slow and fast corners) | setup 3.186 ns, hold 0.115 ns, 0 violations, 174 uW at the fast Liberty corner, vectorless |
+| logic | typ | failures 0, unknown_outputs 0 |
+
+Row by row against the sign-off run before these changes (`signoff run
+signoff/laucap.toml` on 7e4ebdc, pinned to 2 cores: 68 min 8 s and 127.5
+minutes of CPU, with the same figures as the CI run of 3d60494), typical /
+slow / fast:
+
+| Row | Before | After |
+|---|---|---|
+| gain_error | 0.225 / 0.396 / 0.291 % | 0.204 / 0.413 / 0.221 % |
+| gain_error_test | 0.144 / 0.347 / 0.138 % | 0.181 / 0.432 / 0.181 % |
+| function (reading error) | 0.444 / 1.041 / 0.724 mV | 0.437 / 1.054 / 0.496 mV |
+| model_agreement | 0.159 / 0.412 / 0.357 % | 0.135 / 0.541 / 0.343 % |
+| offset, worst of 20 seeds | 0.1218 mV | 0.1173 mV |
+| wakeup | 10.00 / 12.50 / 12.50 us | 10.00 / 12.50 / 10.00 us |
+| power | 0.5896 mW | 0.5896 mW |
+| nonlinearity, noise, powerdown (both), loops, bias, logic, flow, Gm core | as in the README | unchanged |
+| channel_settled, testmode_settled, model_settled | (no row) | 0 at every corner |
+| planted faults caught | 3 of 4 | 4 of 4 |
 
 ### Settled steps
 
@@ -85,6 +137,15 @@ sources at a quarter read 33.5 % at the worse of two pairs 61.6 mV apart
 pairs 0.65 mV apart (318 s). Before, the Miller slip at slow ran its channel a
 second time to 20 samples and read 1.57 % in 637 s.
 
+The bench then went back to the smooth clock, which took 239 s at typical
+against 257 s with the breakpoints (agreement 0.135 against 0.177 %, last
+pairs 146 against 114 uV), and its run length to the last two pairs agreeing
+within 0.4 mV in place of 0.2 mV (9 / 11 / 9 samples from EN). In the
+sign-off run of CI at 1031a30 it read 0.135 / 0.541 / 0.343 % with the last
+pairs 146 / 263 / 119 uV apart; at slow the run now ends on the slight
+overshoot of Vo that the hold stage's common mode leaves, 0.29 mV above the
+value that the 12-sample run read.
+
 ### gm_offset phases from generated sources
 
 The gm_offset bench takes its 15 phases from PWL sources that
@@ -129,16 +190,17 @@ the row is set at typical alone.
 
 ## Runs before the settle check
 
-The tree below adds to the one before it the channel model and its bench, the
-test sequencer with synchronisers on every test pin, its self-checking bench,
-reset test and OpenROAD flow, VALID eight samples after the reset instead of
-seven, and the stators resting on the references in test mode. The analog
-blocks are unchanged. Its last changes are a charge floor of 0.1 pC (chgtol
-1e-13) in the channel, test-mode and model transients, a 10 ns step in the
-power-down bench, a second run of the model bench's channel when its last
-pairs still creep, and a second planted model fault (the hold stage's Miller
-capacitors at 6 pF), and a pulse clock in the gm_offset bench. The runs below were made on it, each with `-j 1`, and
-most beside other runs.
+This tree (up to commit 7e4ebdc) adds to the one in the next section the
+channel model and its bench, the test sequencer with synchronisers on every
+test pin, its self-checking bench, reset test and OpenROAD flow, VALID eight
+samples after the reset instead of seven, and the stators resting on the
+references in test mode. The analog blocks are unchanged. Its last changes are
+a charge floor of 0.1 pC (chgtol 1e-13) in the channel, test-mode and model
+transients, a 10 ns step in the power-down bench, a second run of the model
+bench's channel when its last pairs still creep, and a second planted model
+fault (the hold stage's Miller capacitors at 6 pF), and a pulse clock in the
+gm_offset bench. The runs below were made on it, each with `-j 1`, and most
+beside other runs.
 
 ### Sign-off run of CI
 

@@ -6,9 +6,10 @@ III.A) describes it, with each block's departure from the ideal taken from
 block runs at the same corner. Vo is the settled mean of an even and an odd
 sample of the recursion, never the ideal formula. `benches/model.py` makes the
 block runs, writes the parameter file and holds the model against one
-transistor run of the whole channel. Its length comes from the model's L; a
-run whose last two pairs are 0.4 to 1.6 mV apart is still creeping in, and is
-made again to 20 samples after EN.
+transistor run of the whole channel. Its length comes from the model's L,
+for the last two even-odd pairs to agree within 0.4 mV. A run whose last two
+pairs lie further apart has not settled, is read at the pair farther from the
+model, and is flagged by `transistor_unsettled`.
 
 ## Sample recursion
 
