@@ -290,9 +290,9 @@ covering test is part of later work, the table says so.
        ``channel_settled`` and ``testmode_settled`` hold at zero. The channel's
        first step lasts the 16 pairs that slow needs and each other step one
        sample more (10 and 12 in the channel, 16 and 12 in test mode). The
-       clock's crossings are breakpoints in both benches, and the channel
-       runs at reltol 5e-5, because the pairs of a settled step otherwise
-       wandered by up to 0.36 mV.
+       clock's crossings are breakpoints in both benches, and both run at
+       reltol 5e-5, because the pairs of a settled step otherwise wandered
+       by up to 0.36 mV (test mode by 0.10 mV at ff, 3.6 V, -40 C).
      - Known-answer tests of the check in both orders; long runs at slow and
        fast (recorded runs, settled steps); ``unsettled_steps`` was 0 at
        every corner in the sign-off run of CI at 1031a30, where the last two

@@ -10,7 +10,8 @@ a run says "extracted core", and the schematic elsewhere.
 The present tree adds to the one below a settle check on every step of the
 channel and test-mode staircases, with steps sized for the slow corner, a
 breakpoint 30 ps after every clock crossing in the whole-channel transients,
-reltol 5e-5 in the channel transient, the gm_offset bench's phases from PWL
+reltol 5e-5 in the channel and test-mode transients (test mode since the
+crossings below), the gm_offset bench's phases from PWL
 sources generated from the sequencer's RTL in place of the co-simulated
 sequencer, and a model bench that reads an unsettled transistor run at its
 worse pair instead of stopping and runs it only as long as its L needs. The
@@ -187,6 +188,103 @@ within 0.0065 mV of the new figures and within 0.0062 mV of the old ones. At
 the slow and fast nominal the bench reads 0.0968 and 0.0191 mV, against
 0.0821 and 0.0280 mV at those tight settings, because of the charge floor;
 the row is set at typical alone.
+
+### Crossings of the ranges
+
+The channel and test-mode benches were run at the eight crossings of
+`runs/crossings.toml`, each with `signoff sim runs/crossings.toml BENCH
+--corner CROSSING -j 1` in its own folder, eight at a time, on the decks of
+commit e13c401 (the channel at reltol 5e-5, test mode at 1e-4). Gain error,
+reading error, the hold stage's common-mode offset and the settle figures of
+the steps (the last two pairs' difference, +0.25 / +0.2 / -0.2 in the
+channel and +0.2 / -0.2 in test mode):
+
+| Crossing | Channel gain error | Reading error | Wake-up | Hold CM | Settle, uV | Test gain error | Test settle, uV |
+|---|---|---|---|---|---|---|---|
+| ss_3v0_hot (ss, 3.0 V, 125 C, wcs) | 1.321 % | 2.847 mV | 13.75 us | 46.7 mV | 19.5 / 23.3 / 16.7 | 1.297 % | 11.6 / 21.1 |
+| ff_3v0_hot (ff, 3.0 V, 125 C, bcs) | 0.257 % | 0.566 mV | 10.00 us | 33.7 mV | 17.6 / 9.3 / 0.5 | 0.192 % | 2.7 / 0.6 |
+| ss_3v6_cold (ss, 3.6 V, -40 C, wcs) | 0.155 % | 0.349 mV | 12.50 us | -0.1 mV | 37.6 / 13.5 / 20.5 | 0.151 % | 6.4 / 1.6 |
+| ff_3v6_cold (ff, 3.6 V, -40 C, bcs) | 0.202 % | 0.424 mV | 11.25 us | 2.6 mV | 5.9 / 2.0 / 0.8 | 0.161 % | 2.6 / 100.3 (unsettled) |
+| sf (3.3 V, 27 C) | 0.221 % | 0.425 mV | 11.25 us | 6.8 mV | 2.1 / 5.7 / 1.2 | 0.234 % | 0.4 / 1.4 |
+| fs (3.3 V, 27 C) | 0.199 % | 0.430 mV | 10.00 us | 4.7 mV | 25.8 / 2.2 / 0.1 | 0.203 % | 2.8 / 1.0 |
+| tt_wcs (3.3 V, 27 C) | 0.221 % | 0.485 mV | 12.50 us | 4.0 mV | 6.9 / 9.8 / 2.1 | 0.137 % | 7.3 / 10.0 |
+| tt_bcs (3.3 V, 27 C) | 0.214 % | 0.482 mV | 10.00 us | 7.5 mV | 4.1 / 8.7 / 1.4 | 0.202 % | 1.1 / 1.4 |
+
+Every channel step settled, the first one at ss_3v6_cold with the least
+room (37.6 uV against the 45 uV band). VALID first rose 14.59 us after EN at
+every crossing, and the channel drew 0.510 to 0.746 mW. At ss_3v0_hot the
+gain error misses the specification's 1 % in both modes, with every step
+settled; the pending list holds it. ff_3v0_hot, where the landed tree's
+channel bench had stopped with its first step unsettled, now settles and
+meets every row at reltol 5e-5.
+
+The largest single-sample |VOP - VCM| and |VON - VCM| after the first four
+samples, read from the same runs' data files by a one-off script that is not
+part of the project, were 291 / 245 mV at ss_3v0_hot, 281 / 236 mV at
+ff_3v0_hot and 252 / 243 mV at ff_3v6_cold, against the output port's
+VCM ± 0.25 V, and 226 to 246 mV at the other crossings and 220 to 250 mV at
+the locked corners (the CI run at e13c401). The pending list holds the three.
+
+Test mode at ff_3v6_cold left its -0.2 step unsettled: its pairs stayed
+within 8 uV for ten samples, then the last single sample moved by 0.2 mV
+(notes, settled pairs that still wandered). With the test-mode deck at
+reltol 5e-5, as the channel's, the same eleven runs (`signoff sim
+runs/crossings.toml testmode` at the crossings and `signoff sim
+signoff/laucap.toml testmode` at the locked corners, seven at a time) gave:
+
+| Corner | Test gain error | Reading error | Hold CM | Settle, uV | CPU |
+|---|---|---|---|---|---|
+| typical | 0.193 % | 0.354 mV | 5.6 mV | 0.0 / 0.7 | 708 s |
+| slow | 0.390 % | 0.703 mV | 10.4 mV | 8.3 / 2.6 | 703 s |
+| fast | 0.240 % | 0.438 mV | 10.1 mV | 10.8 / 1.7 | 687 s |
+| ss_3v0_hot | 1.299 % | 2.344 mV | 47.2 mV | 11.0 / 17.7 | 640 s |
+| ff_3v0_hot | 0.228 % | 0.429 mV | 33.8 mV | 9.7 / 6.0 | 634 s |
+| ss_3v6_cold | 0.137 % | 0.251 mV | 0.1 mV | 33.1 / 4.5 | 747 s |
+| ff_3v6_cold | 0.202 % | 0.374 mV | 2.5 mV | 6.3 / 0.9 | 714 s |
+| sf | 0.208 % | 0.381 mV | 6.8 mV | 4.7 / 8.6 | 698 s |
+| fs | 0.183 % | 0.336 mV | 4.8 mV | 3.4 / 5.9 | 656 s |
+| tt_wcs | 0.196 % | 0.357 mV | 4.1 mV | 5.4 / 0.1 | 726 s |
+| tt_bcs | 0.218 % | 0.398 mV | 7.5 mV | 1.0 / 0.3 | 711 s |
+
+The test-mode gain error moved by up to 0.06 % between the two tolerances
+(fast 0.181 against 0.240 %, slow 0.432 against 0.390 %), the simulator's own
+spread at this size of step. The runs at 1e-4 took 520 to 576 s of CPU each
+and those at 5e-5 the times in the table.
+
+The model bench, added to `runs/crossings.toml` as it stands in the
+sign-off configuration, run the same way at each crossing:
+
+| Crossing | Agreement | Transistor Vo at 0.2 | Samples after EN | Last pairs apart | Unsettled | L | CPU |
+|---|---|---|---|---|---|---|---|
+| ss_3v0_hot | 1.431 % | 181.98 mV | 12 | 634 uV | 1 | 0.729 | 237 s |
+| ff_3v0_hot | 0.682 % | 180.48 mV | 9 | 752 uV | 1 | 1.096 | 125 s |
+| ss_3v6_cold | 0.054 % | 180.10 mV | 11 | 52 uV | 0 | 0.789 | 271 s |
+| ff_3v6_cold | 0.062 % | 180.11 mV | 10 | 32 uV | 0 | 1.191 | 211 s |
+| sf | 0.210 % | 180.38 mV | 9 | 311 uV | 0 | 0.925 | 197 s |
+| fs | 0.283 % | 180.51 mV | 9 | 156 uV | 0 | 0.938 | 187 s |
+| tt_wcs | 0.185 % | 180.33 mV | 11 | 74 uV | 0 | 0.781 | 220 s |
+| tt_bcs | 0.091 % | 180.16 mV | 10 | 10 uV | 0 | 1.131 | 207 s |
+
+The model reads 180.00 mV at every crossing. At ss_3v0_hot the agreement
+misses 1 %, because the transistors there read the 1.3 % gain error above,
+and at both hot 3.0 V crossings the transistor run ends with its pairs still
+ringing (0.63 and 0.75 mV between the last two pairs), so the row
+`model_settled` would fail there; the pending list holds both.
+
+`JOBS=8 make crossings` ran the short benches at the same crossings on the
+same tree. Every figure meets its row or budget; gm_offset now runs on the
+generated phase sources:
+
+| Crossing | shifter delay, ns | shifter skew, ns | bias start, us | power-down, uA | VDDL absent, uA | integrator PM, deg | integrator CMFB PM, deg | hold PM, deg | hold CMFB PM, deg | Gm auto-zero PM, deg | Gm offset, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot | 2.027 | 1.502 | 0.179 | 0.01377 | 0.009692 | 78.61 | 92.62 | 72.23 | 68.96 | 103.6 | 0.0778 |
+| ff_3v0_hot | 1.449 | 1.134 | 0.151 | 0.05443 | 0.04477 | 76.02 | 91.75 | 70.81 | 65.44 | 101.8 | 0.137 |
+| ss_3v6_cold | 1.776 | 1.336 | 0.147 | 0.006152 | 0.004814 | 77.97 | 90.79 | 73.79 | 71.08 | 95.96 | 0.03337 |
+| ff_3v6_cold | 1.043 | 0.8005 | 0.123 | 0.01455 | 0.005173 | 75.86 | 90.42 | 72.53 | 67.86 | 96.01 | 0.01132 |
+| sf | 1.589 | 1.209 | 0.147 | 0.01046 | 0.004595 | 77.36 | 91.26 | 72.14 | 68.48 | 98.33 | 0.07407 |
+| fs | 1.294 | 0.9448 | 0.147 | 0.007301 | 0.004983 | 77.19 | 91.14 | 72.53 | 68.33 | 97.97 | 0.01301 |
+| tt_wcs | 1.426 | 1.058 | 0.159 | 0.008642 | 0.0046 | 78.23 | 91.2 | 73.05 | 70.07 | 97.7 | 0.04578 |
+| tt_bcs | 1.385 | 1.031 | 0.135 | 0.008647 | 0.004605 | 76.19 | 91.21 | 71.62 | 66.63 | 98.68 | 0.0372 |
 
 ## Runs before the settle check
 

@@ -34,8 +34,20 @@ CPU by 30 % but moved Vo at -0.2 by 0.2 mV and read the gain error at
 typical 0.08 % low.
 
 Fix: the channel deck runs at reltol 5e-5 (1048 s of CPU at typical against
-858 s at 1e-4); test mode stays at the configuration's 1e-4. The model
+858 s at 1e-4). The model
 bench's channel run keeps the smooth clock and 1e-4, because it allows 0.4 mV
 between its last two pairs and the breakpoints would cost it 7 % (257 s
 against 239 s at typical). These runs are in the recorded runs, under settled
 steps.
+
+Cause, third part: test mode had kept the configuration's 1e-4, and its
+steps settled at the three locked corners. Run at the crossings of the
+ranges (`signoff sim runs/crossings.toml testmode --corner ff_3v6_cold`), its
+-0.2 step at ff, 3.6 V, -40 C held its pairs within 8 uV for ten samples and
+then its last single sample jumped by 0.2 mV, so the last two pairs lay
+0.100 mV apart and the step was counted unsettled. The same deck at reltol
+5e-5 settled to 0.9 uV there.
+
+Fix: the test-mode deck runs at reltol 5e-5 too, which costs it about 20 %
+more CPU (637 to 745 s a corner against 520 to 576 s, eight runs at a time).
+
