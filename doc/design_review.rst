@@ -295,8 +295,10 @@ covering test is part of later work, the table says so.
        by up to 0.36 mV (test mode by 0.10 mV at ff, 3.6 V, -40 C).
      - Known-answer tests of the check in both orders; long runs at slow and
        fast (recorded runs, settled steps); ``unsettled_steps`` was 0 at
-       every corner in the sign-off run of CI at 1031a30, where the last two
-       pairs of every step agreed within 11 uV.
+       every corner in the sign-off runs of CI at 1031a30 and 3cccb3b, where
+       the last two pairs of every step agreed within 11 uV, and at the eight
+       crossings of the ranges in both modes once test mode ran at reltol
+       5e-5 (recorded runs, crossings of the ranges).
    * - R29
      - With the hold stage's output sources at a quarter of their current
        the channel at slow does not settle, the model bench stopped there,
@@ -324,4 +326,5 @@ covering test is part of later work, the table says so.
        minutes at c2e2cc9, a run in which every bench took 30 to 50 % longer
        on the same machine; 1 h 6 min 28 s and 130.1 minutes of CPU on 2
        cores (``taskset -c 0,1``) at 1031a30, with the same figures as the
-       8-core run.
+       8-core run; 21 min 20 s and 127.5 minutes on 8 cores at 3cccb3b,
+       where test mode runs at reltol 5e-5.

@@ -29,7 +29,7 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit 1031a30, on 8 cores, with the shared documents beside it, an
+tree (commit 3cccb3b, on 8 cores, with the shared documents beside it, an
 empty HOME and CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
@@ -40,7 +40,7 @@ the recorded runs beside CI are in `doc/runs.md`.
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Gain error, normal mode | at most 1 % | 0.204 % | 0.413 % | 0.221 % | channel, extracted core |
-| Gain error, test mode by pins | at most 1 % | 0.181 % | 0.432 % | 0.181 % | testmode, extracted core |
+| Gain error, test mode by pins | at most 1 % | 0.193 % | 0.390 % | 0.240 % | testmode, extracted core |
 | Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | channel, extracted core |
 | Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
 | Model against transistors at dC/C = 0.2 | at most 1 % | 0.135 % | 0.541 % | 0.343 % | model and channel, extracted core |
@@ -81,15 +81,27 @@ their size the model's agreement with the transistors read 1.106 / 1.813 /
 current 1.132 % at typical and 31.4 % at slow, where the faulty channel swings
 and is read at the worse of its last two pairs.
 
-That CI run took 19 min 56 s on 8 cores and 115.2 minutes of CPU, inside the
-30 minutes and 150 minutes that the simulation budget allows. An earlier run
-of nearly the same tree took 27 min 38 s and 157.5 minutes, with every bench
-30 to 50 % slower on the same machine, so the CPU figure moves by that much
-from run to run. Its verdicts were SIGNOFF PASS for `gm` and for `laucap`,
-where all 26 rows were met and all four planted faults were caught. The same
-commit pinned to two cores (`taskset -c 0,1`) took 1 h 6 min 28 s and 130.1
-minutes of CPU, inside the 90 minutes asked of a 2-core machine, and printed
-the same figures.
+That CI run took 21 min 20 s on 8 cores and 127.5 minutes of CPU, inside the
+30 minutes and 150 minutes that the simulation budget allows. Its verdicts
+were SIGNOFF PASS for `gm` and for `laucap`, where all 26 rows were met and
+all four planted faults were caught. An earlier tree (commit 1031a30),
+whose test-mode transient ran at reltol 1e-4 and read the test-mode gain
+error at 0.181 / 0.432 / 0.181 %, took 19 min 56 s and 115.2 minutes of CPU
+on 8 cores, and 1 h 6 min 28 s and 130.1 minutes pinned to two cores
+(`taskset -c 0,1`), inside the 90 minutes asked of a 2-core machine. An
+earlier run of nearly the same tree took 157.5 minutes of CPU on 8 cores,
+with every bench 30 to 50 % slower on the same machine, so the CPU figure
+moves by that much from run to run.
+
+Over the specification's ranges the channel does not yet meet every row. At
+ss, 3.0 V, 125 C with worst-case passives the gain error is 1.32 % in normal
+mode and 1.30 % in test mode, against 1 %, and at the two hot 3.0 V
+crossings and at ff, 3.6 V, -40 C single held samples leave the output
+port's VCM ± 0.25 V by up to 41 mV. At the two hot 3.0 V crossings the model
+bench's transistor run has not settled when it is read. The other seven crossings meet every
+channel and test-mode row, with every step settled. These runs are in
+`doc/runs.md` (crossings of the ranges), and the misses are on the pending
+list.
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -165,6 +177,7 @@ Recorded runs, which CI does not make (their figures are in `doc/runs.md`):
 | Target | Run |
 |---|---|
 | `make crossings` | the short benches (level_shifter, bias, powerdown with and without VDDL, loops, gm_offset at its nominal) at eight crossings of the ranges beside the locked corners; `JOBS=N` runs N at a time |
+| `signoff sim runs/crossings.toml channel --corner ss_3v0_hot -j 1` | the channel at one crossing; testmode and model run the same way, each crossing in its own `--out` folder |
 | `make run-mismatch` | the channel and test mode at typical with three fixed seeds each |
 | `make run-supply-order` | power-down with VDDL rising 10 us after VDDA |
 | `make run-open-sensor` | the sensor removed for 24 samples while converting, then EN toggled with it restored |

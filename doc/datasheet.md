@@ -103,7 +103,7 @@ so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of CI named in the project's
-runs record (commit 1031a30, on 8 cores), at the corners of the specification: typical (tt,
+runs record (commit 3cccb3b, on 8 cores), at the corners of the specification: typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
 3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
 source column says what was simulated: "extracted" is the whole channel in
@@ -117,7 +117,7 @@ last even-odd pair of a step whose last two pairs agree within 45 uV.
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
 | Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.204 % | 0.413 % | 0.221 % | extracted |
-| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.181 % | 0.432 % | 0.181 % | extracted |
+| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.193 % | 0.390 % | 0.240 % | extracted |
 | Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | extracted |
 | Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.006 mV | 0.010 mV | 0.008 mV | extracted |
 | Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
@@ -146,6 +146,15 @@ from above: 0.174 mW, which brings the typical total to 0.764 mW.
 The noise at slow and 125 C splits into the hold stage (0.739), the Gm
 stage (0.250), PM kT/C (0.122) and the plate's kT/C (0.015), all
 in uV/rtHz.
+
+The channel and its test mode were also run at eight crossings of the
+supply, temperature and process ranges (recorded runs, crossings of the
+ranges, on the decks of commit 3cccb3b). At seven of them every channel and
+test-mode row above holds, with every step settled. At ss, 3.0 V, 125 C with worst-case passives the gain error is 1.32 % in
+normal mode and 1.30 % in test mode, outside the 1 % limit, and single held
+samples reach VCM + 0.291 V there, VCM + 0.281 V at ff, 3.0 V, 125 C and
+VCM + 0.252 V at ff, 3.6 V, -40 C, outside the output's VCM ± 0.25 V. These
+are open.
 
 ![Vo and its error from the model, with the transistor points](model_typ.png)
 

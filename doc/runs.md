@@ -28,10 +28,19 @@ running:
 | 1031a30 | 8 | 19 min 56 s | 115.2 min (6853 s + 56 s) | gm and laucap SIGNOFF PASS |
 | c2e2cc9 | 8 | 27 min 38 s | 157.5 min (9380 s + 69 s) | gm and laucap SIGNOFF PASS |
 | 1031a30 | 2 (`taskset -c 0,1`) | 1 h 6 min 28 s | 130.1 min (7750 s + 57 s) | gm and laucap SIGNOFF PASS |
+| e13c401 | 8 | 23 min 16 s | 128.4 min (7640 s + 61 s) | gm and laucap SIGNOFF PASS |
+| 3cccb3b | 8 | 21 min 20 s | 127.5 min (7592 s + 60 s) | gm and laucap SIGNOFF PASS |
 
 The 2-core run printed the same figures as the 8-core run of 1031a30, row
 for row and corner for corner (values.csv compared whole); its rows took
-3251 s and its planted faults 698 s of wall time.
+3251 s and its planted faults 698 s of wall time. e13c401 changed only
+documents and the pending list, and printed the same figures as 1031a30.
+3cccb3b runs the test-mode transient at reltol 5e-5 (crossings of the
+ranges, below); its figures are those of 1031a30 except the test-mode gain
+error, 0.193 / 0.390 / 0.240 % at typical / slow / fast against 0.181 /
+0.432 / 0.181 %, with test-mode settle figures of at most 10.8 uV. Its 2-core
+time was not measured; the test-mode runs cost it about 5 minutes of CPU
+more, which the run-to-run spread of this machine hides in its total.
 
 c2e2cc9 differs from 1031a30 in the model bench (breakpoints at the clock
 crossings, and a run one sample longer at slow and at fast) and in a channel
