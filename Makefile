@@ -8,7 +8,7 @@ GDS     := $(BUILD)/gds/gm_core.gds
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout layout-image channel noise flow test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings run-supply-order run-open-sensor
+.PHONY: all layout layout-image channel noise flow test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings crossings-conversion run-supply-order run-open-sensor
 
 all: $(VVP) layout
 
@@ -79,7 +79,12 @@ run-open-sensor: all
 
 # short benches at the crossings of the ranges, outside CI
 crossings: all
-	scripts/crossings.sh
+	scripts/crossings.sh short
+
+# channel, test mode and the output hold bench at the crossings, about four
+# hours of one core in all
+crossings-conversion: all
+	scripts/crossings.sh conversion
 
 clean:
 	rm -rf $(BUILD)

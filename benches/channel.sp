@@ -88,13 +88,13 @@ option chgtol=1e-13
 option reltol=5e-5
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(vcm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
 tran 10n 51.51u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata channel.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
+wrdata channel.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(vcm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
 .endc
 .end

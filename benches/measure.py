@@ -21,6 +21,10 @@ SETTLE_BAND = 0.2 * WAKE_BAND
 SAMPLE = 1.25e-6
 # the plate-to-PM phase ends each sample; VALID is held low through wake-up
 CHANNEL_STROBE = "v(x_chip.pl_pm)"
+CLOCK = "v(clk)"
+HALF_PERIOD = SAMPLE / 64
+# the port's window around VCM
+OUTPUT_WINDOW = 0.25
 # gm_offset's quiet samples must repeat those before them to within 0.01 mV at
 # pm; a run that has not settled reads far past the offset limit instead
 OFFSET_SETTLE_BAND = 1e-5
@@ -108,19 +112,54 @@ def phase_margin(frequency, real, imaginary):
 
 # sampled channel output
 
-def samples(data, strobe, level):
-    """Vo, hold common mode and dC/C at the end of each phi3 (the strobe falling)."""
+def samples(data, strobe, level, clock_level):
+    """Vo, hold common mode and dC/C of each sample where the next stage takes it.
+
+    The strobe falling marks each sample boundary. Each sample is read at the
+    clock's falling edge a period and a half before it, where VALID falls. The
+    Gm output gate closes a period later, and the hold pairs and the F select
+    switch at the boundary, and each kicks the outputs.
+    """
     t = column(data, "time")
     ends = crossings(t, column(data, strobe), level, falling=True)
     if len(ends) < 4:
         raise MeasureError("fewer than four samples")
-    at = ends - 1e-9
+    falls = crossings(t, column(data, CLOCK), clock_level, falling=True)
+    index = np.searchsorted(falls, ends) - 2
+    if np.any(index < 0):
+        raise MeasureError("no clock edge before the first sample boundary")
+    at = falls[index]
+    lead = ends - at
+    if np.any(lead < 2.5 * HALF_PERIOD) or np.any(lead > 3.5 * HALF_PERIOD):
+        raise MeasureError("the clock does not fall a period and a half before each sample boundary")
     vop = np.interp(at, t, column(data, "v(vop)"))
     von = np.interp(at, t, column(data, "v(von)"))
     mid = (np.interp(at, t, column(data, "v(refp)")) + np.interp(at, t, column(data, "v(refn)"))) / 2
     vref = (np.interp(at, t, column(data, "v(refp)")) - np.interp(at, t, column(data, "v(refn)"))) / 2
     dcc = np.interp(at, t, column(data, "v(dcc)"))
-    return {"t": ends, "vo": (vop - von) / 2, "cm": (vop + von) / 2 - mid, "vref": vref, "dcc": dcc}
+    return {"t": ends, "at": at, "vop": vop, "von": von, "vo": (vop - von) / 2, "cm": (vop + von) / 2 - mid,
+            "vref": vref, "dcc": dcc}
+
+
+def quiet_time(data, at, ends):
+    """Shortest time from a read instant until VOP or VON moves by more than SETTLE_BAND.
+
+    Each output is followed from its value at the read instant to the sample
+    boundary and half a period past it. An output that stays in the band that
+    long counts as quiet to the end of that span."""
+    t = column(data, "time")
+    shortest = math.inf
+    for start, end in zip(at, ends):
+        span = (t > start) & (t <= end + HALF_PERIOD)
+        if np.count_nonzero(span) < 2:
+            raise MeasureError("no data after a read instant")
+        times = t[span]
+        for name in ("v(vop)", "v(von)"):
+            values = column(data, name)
+            moved = np.nonzero(np.abs(values[span] - np.interp(start, t, values)) > SETTLE_BAND)[0]
+            quiet = times[moved[0]] - start if len(moved) else end + HALF_PERIOD - start
+            shortest = min(shortest, quiet)
+    return shortest
 
 
 def pairs(values):
@@ -184,7 +223,7 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     With wake, the first step is the wake-up from EN, and the time to settle
     and the first VALID are read on it too.
     """
-    s = samples(data, strobe, vdd / 2)
+    s = samples(data, strobe, vdd / 2, vddl / 2)
     vo_pair = pairs(s["vo"])
     t_pair = s["t"][1:]
     dcc = s["dcc"][1:]
@@ -247,6 +286,13 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
         raise MeasureError("the first VALID falls outside the first step")
     figures["valid_after_en_us"] = (rises[0] - run_start) * 1e6
     figures["valid_error_mv"] = abs(float(vo_pair[marked[0]] - first["vo"])) * 1e3
+
+    # single samples that the next stage takes, from the first VALID on
+    given = s["t"] > rises[0]
+    vcm = np.interp(s["at"][given], t, column(data, "v(vcm)"))
+    figures["vop_swing_mv"] = float(np.max(np.abs(s["vop"][given] - vcm))) * 1e3
+    figures["von_swing_mv"] = float(np.max(np.abs(s["von"][given] - vcm))) * 1e3
+    figures["output_swing_mv"] = max(figures["vop_swing_mv"], figures["von_swing_mv"])
     return figures
 
 
@@ -264,7 +310,7 @@ def open_sensor(data, vdd, vddl, strobe):
         raise MeasureError("the run must open the sensor once and toggle EN once")
     if not en_rise[0] < opened[0] < en_fall[0] < en_rise[1]:
         raise MeasureError("the sensor must open while converting, before EN falls")
-    s = samples(data, strobe, vdd / 2)
+    s = samples(data, strobe, vdd / 2, vddl / 2)
     first, second = s["t"][:-1], s["t"][1:]
     vo_pair = pairs(s["vo"])
 
@@ -332,9 +378,22 @@ def bench_channel(folder):
     data, vddl, en = staircase_run(folder, "channel.dat")
     vdd = parameter("vdd")
     figures = conversion(data, vdd, vddl, en, CHANNEL_STROBE)
-    s = samples(data, CHANNEL_STROBE, vdd / 2)
+    s = samples(data, CHANNEL_STROBE, vdd / 2, vddl / 2)
     figures["power_mw"] = power(data, vdd, vddl, s["t"][-9], s["t"][-1]) * 1e3
+    running = s["t"] > en + 3 * SAMPLE
+    figures["output_quiet_ns"] = quiet_time(data, s["at"][running], s["t"][running]) * 1e9
     return figures
+
+
+def bench_output_hold(folder):
+    """Quiet time of the held output after its read instant, over the samples of a short run from EN."""
+    data, vddl, en = staircase_run(folder, "output_hold.dat")
+    s = samples(data, CHANNEL_STROBE, parameter("vdd") / 2, vddl / 2)
+    running = s["t"] > en + 3 * SAMPLE
+    if np.count_nonzero(running) < 4:
+        raise MeasureError("fewer than four samples after the integrator reset")
+    return {"output_quiet_ns": quiet_time(data, s["at"][running], s["t"][running]) * 1e9,
+            "samples": float(np.count_nonzero(running))}
 
 
 def bench_testmode(folder):
@@ -426,7 +485,7 @@ def bench_open_sensor(folder):
 
 
 BENCHES = {"channel": bench_channel, "testmode": bench_testmode, "bias": bench_bias,
-           "gm_offset": bench_gm_offset, "open_sensor": bench_open_sensor}
+           "gm_offset": bench_gm_offset, "open_sensor": bench_open_sensor, "output_hold": bench_output_hold}
 
 
 def main(argv):

@@ -313,7 +313,7 @@ def channel_deck(header, netlist, root, folder, samples_after_en):
               ".model sample_switch sw vt={vddl/2} vh=0.05 ron=500 roff=1e12", "",
               "x_chip vdda 0 vddl refp refn vcm s1 s2 pm vop von clk rst_n en test_en test_sign test_run "
               "test_done valid laucap"]
-    saved = "v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)"
+    saved = "v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(en)"
     body = ["* XSPICE parts lower trtol to 1; the clocked logic needs no tighter than the analog default",
             "set xtrtol=7", "* the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC",
             "option chgtol=1e-13", f"save {saved}", f"tran 10n {stop:.6g} uic", "rusage totaltime",
@@ -342,12 +342,12 @@ def agreement(model_vo, readings):
 
 
 def transistor_readings(folder, vdd, vddl):
-    """Vo at the end of each phi3 after EN."""
+    """Vo of each sample after EN, where the next stage takes it."""
     data = measure.load(folder / "model_channel.dat")
     en = measure.crossings(measure.column(data, "time"), measure.column(data, "v(en)"), vddl / 2, falling=False)
     if len(en) != 1:
         raise MeasureError("EN must rise once")
-    found = measure.samples(data, "v(x_chip.pl_pm)", vdd / 2)
+    found = measure.samples(data, "v(x_chip.pl_pm)", vdd / 2, vddl / 2)
     after = found["t"] > en[0]
     readings = found["vo"][after]
     if len(readings) < FEWEST_READINGS:

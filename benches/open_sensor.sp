@@ -69,13 +69,13 @@ set num_threads=1
 set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(sel) v(en) i(vdda) i(vddl)
+save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(sel) v(en) i(vdda) i(vddl)
 tran 10n 72.76u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata open_sensor.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(sel) v(en) i(vdda) i(vddl)
+wrdata open_sensor.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(sel) v(en) i(vdda) i(vddl)
 .endc
 .end

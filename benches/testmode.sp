@@ -73,13 +73,13 @@ option chgtol=1e-13
 option reltol=5e-5
 set wr_vecnames
 set wr_singlescale
-save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
+save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(en)
 tran 10n 37.76u uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
   quit 1
 end
-wrdata testmode.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(refp) v(refn) v(dcc) v(en)
+wrdata testmode.dat v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(en)
 .endc
 .end

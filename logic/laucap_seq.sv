@@ -178,17 +178,17 @@ module laucap_seq (
 
   // rising-edge copies: windows rounded out to even slots
   logic e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm;
-  logic e_gm2, e_gm3, e_phi3, e_int_cds, e_int_run, e_samp_a, e_hold_a, e_samp_b, e_hold_b;
+  logic e_gm2, e_gm3, e_valid, e_int_cds, e_int_run, e_samp_a, e_hold_a, e_samp_b, e_hold_b;
   logic e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n;
-  logic r_gm_sign, r_int_rst, r_test_mode, r_enable, r_ready;
+  logic r_gm_sign, r_int_rst, r_test_mode, r_enable;
 
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
       {e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm} <= 7'b0110000;
-      {e_gm2, e_gm3, e_phi3, e_int_cds, e_int_run} <= 5'b0;
+      {e_gm2, e_gm3, e_valid, e_int_cds, e_int_run} <= 5'b0;
       {e_samp_a, e_hold_a, e_samp_b, e_hold_b} <= 4'b0;
       {e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n} <= 5'b0;
-      {r_gm_sign, r_int_rst, r_test_mode, r_enable, r_ready} <= 5'b0;
+      {r_gm_sign, r_int_rst, r_test_mode, r_enable} <= 4'b0;
     end else begin
       logic phase1, phase2, phase3, run, drive_p_a;
       phase1 = slot_n < 6'd20;
@@ -213,7 +213,6 @@ module laucap_seq (
       // windows last 20 slots
       e_gm2     <= active_n && slot_n >= 6'd20 && slot_n < 6'd40;
       e_gm3     <= active_n && slot_n >= 6'd42 && slot_n < 6'd62;
-      e_phi3    <= active_n && phase3;
       r_gm_sign <= active_n && (odd_n ? !phase3 : phase3);
       // the integrator keeps Cint on its output half a period past the sample
       // instant, so the charge still on the summing nodes reaches Cint, and
@@ -221,13 +220,16 @@ module laucap_seq (
       e_int_cds <= active_n && slot_n >= 6'd2 && phase1;
       e_int_run <= active_n && !phase1;
       r_int_rst <= active_n && waking_n;
-      r_ready   <= active_n && !settling_n;
 
       // hold pairs: A holds in even samples, B in odd ones
       e_hold_a  <= active_n && !odd_n;
       e_hold_b  <= active_n && odd_n;
       e_samp_a  <= active_n && odd_n && !phase1;
       e_samp_b  <= active_n && !odd_n && !phase1;
+
+      // VALID closes a period before the Gm output gate and a period and a
+      // half before the boundary, because both edges kick the held outputs
+      e_valid   <= active_n && !settling_n && slot_n >= 6'd42 && slot_n < 6'd60;
 
       // test banks: bank A takes the drive of S1 for +dC
       drive_p_a  = sign_n ^ odd_n;
@@ -242,19 +244,19 @@ module laucap_seq (
 
   // falling-edge copies, half a period later
   logic l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm;
-  logic l_gm2, l_gm3, l_phi3, l_int_run, l_samp_a, l_hold_a, l_samp_b, l_hold_b;
+  logic l_gm2, l_gm3, l_valid, l_int_run, l_samp_a, l_hold_a, l_samp_b, l_hold_b;
   logic l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd;
 
   always_ff @(negedge clk or negedge rst_sync)
     if (!rst_sync) begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <= 7'b0110000;
-      {l_gm2, l_gm3, l_phi3, l_int_run} <= 4'b0;
+      {l_gm2, l_gm3, l_valid, l_int_run} <= 4'b0;
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= 4'b0;
       {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n, l_odd} <= 6'b0;
     end else begin
       {l_az, l_pm_f, l_st_f, l_st_even, l_st_odd, l_pl_f, l_pl_pm} <=
         {e_az, e_pm_f, e_st_f, e_st_even, e_st_odd, e_pl_f, e_pl_pm};
-      {l_gm2, l_gm3, l_phi3, l_int_run} <= {e_gm2, e_gm3, e_phi3, e_int_run};
+      {l_gm2, l_gm3, l_valid, l_int_run} <= {e_gm2, e_gm3, e_valid, e_int_run};
       {l_samp_a, l_hold_a, l_samp_b, l_hold_b} <= {e_samp_a, e_hold_a, e_samp_b, e_hold_b};
       {l_bank_f, l_bank_a_p, l_bank_a_n, l_bank_b_p, l_bank_b_n} <=
         {e_bank_f, e_bank_a_p, e_bank_a_n, e_bank_b_p, e_bank_b_n};
@@ -288,7 +290,7 @@ module laucap_seq (
   assign bank_b_n = e_bank_b_n & l_bank_b_n;
   assign test_mode = r_test_mode;
   assign enable   = r_enable;
-  assign valid    = e_phi3 & l_phi3 & r_ready;
+  assign valid    = l_valid;
   assign test_done = done;
 
 endmodule

@@ -171,6 +171,7 @@ module laucap_seq_model (
   // gm output gate, closed half a period before each phase ends
   localparam logic [63:0] GM_WINDOW = window(21, 40) | window(43, 62);
   localparam logic [63:0] PHASE3 = window(42, 63);
+  localparam logic [63:0] VALID_WINDOW = window(43, 60);
   localparam logic [63:0] CDS_WINDOW = window(2, 19);
 
   logic active, odd, test, run, drive_a, first;
@@ -219,7 +220,7 @@ module laucap_seq_model (
   // flags
   assign phases[22] = test;
   assign phases[23] = active;
-  assign phases[24] = active & current.ready & PL_PM_WINDOW[slot];
+  assign phases[24] = active & current.ready & VALID_WINDOW[slot];
   assign phases[25] = sequence_state == DONE;
 
 endmodule

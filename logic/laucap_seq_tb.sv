@@ -251,7 +251,10 @@ module laucap_seq_tb;
       first_valid = k;
     end
     if (down[VALID] && clean_since(rose[VALID]))
-      expect_edge("VALID", k - rose[VALID], 21);
+      expect_edge("VALID", k - rose[VALID], 18);
+    if ((down[HOLD_A] || down[HOLD_B] || down[GM_INT]) && actual[ENABLE] && clean_since(k - 2) &&
+        (actual[VALID] || down[VALID] || k - fell[VALID] < 2))
+      fail("VALID not closed a period before the Gm output gate and the hold pairs switch");
     if (up[INT_RST] && !up[ENABLE]) fail("integrator reset without a new enable");
 
     // test banks: +dC for 64 samples, -dC for 64, then TEST_DONE

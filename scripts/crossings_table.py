@@ -5,6 +5,20 @@ import sys
 from pathlib import Path
 
 CORNERS = ["ss_3v0_hot", "ff_3v0_hot", "ss_3v6_cold", "ff_3v6_cold", "sf", "fs", "tt_wcs", "tt_bcs"]
+CONVERSION = [
+    ("channel", "gain_error_pct", "gain error, %"),
+    ("channel", "reading_error_mv", "reading error, mV"),
+    ("channel", "wakeup_us", "wake-up, us"),
+    ("channel", "hold_cm_offset_mv", "hold CM, mV"),
+    ("channel", "vop_swing_mv", "VOP - VCM, mV"),
+    ("channel", "von_swing_mv", "VCM - VON, mV"),
+    ("channel", "output_quiet_ns", "quiet, ns"),
+    ("channel", "unsettled_steps", "unsettled"),
+    ("channel", "loop_gain", "L"),
+    ("testmode", "gain_error_pct", "test gain error, %"),
+    ("testmode", "unsettled_steps", "test unsettled"),
+    ("output_hold", "output_quiet_ns", "hold bench quiet, ns"),
+]
 COLUMNS = [
     ("level_shifter", "delay_ns", "shifter delay, ns"),
     ("level_shifter", "skew_ns", "shifter skew, ns"),
@@ -35,8 +49,20 @@ def figures(log):
     return found
 
 
-def main(folder):
+def printed(path):
+    """The name = value lines that a bench's measurement printed."""
+    found = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            match = re.match(r"(\w+) = (\S+)$", line)
+            if match:
+                found[match.group(1)] = match.group(2)
+    return found
+
+
+def main(mode, folder):
     folder = Path(folder)
+    columns = CONVERSION if mode == "conversion" else COLUMNS
     table = {corner: {} for corner in CORNERS}
     ran = set()
     for log in sorted(folder.glob("*.log")):
@@ -44,11 +70,14 @@ def main(folder):
         ran.add((run.replace("_vddl_absent", "@vddl=0"), corner))
         for key, values in figures(log).items():
             table.setdefault(corner, {})[key] = values
-    print("| Crossing | " + " | ".join(title for _, _, title in COLUMNS) + " |")
-    print("|---" * (len(COLUMNS) + 1) + "|")
+        # the long runs print more figures than the log line holds
+        post = folder.parent / f"{run}.{corner}" / "spec" / run / corner / "post.log"
+        table.setdefault(corner, {}).setdefault(run, {}).update(printed(post))
+    print("| Crossing | " + " | ".join(title for _, _, title in columns) + " |")
+    print("|---" * (len(columns) + 1) + "|")
     for corner in CORNERS:
         cells = []
-        for key, name, _ in COLUMNS:
+        for key, name, _ in columns:
             value = table[corner].get(key, {}).get(name)
             if value is not None:
                 cells.append(f"{float(value):.4g}")
@@ -58,4 +87,7 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    if len(sys.argv) != 3 or sys.argv[1] not in ("short", "conversion"):
+        print("usage: crossings_table.py short|conversion LOGS", file=sys.stderr)
+        sys.exit(2)
+    main(sys.argv[1], sys.argv[2])

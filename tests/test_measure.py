@@ -116,8 +116,14 @@ STROBE = measure.CHANNEL_STROBE
 VDD = 3.3
 
 
+def clock(t, boundary0):
+    """25.6 MHz clock whose rising edges fall on the sample boundaries."""
+    phase = ((t - boundary0) / (SAMPLE / 32)) % 1.0
+    return np.where(phase < 0.5, VDDL, 0.0)
+
+
 def staircase(gain=1.005, offset=0.5e-3, loop=0.9, chop=2e-3, cm=3e-3, steps=((0.25, 16), (0.2, 10), (-0.2, 10)),
-              run_sample=6, valid_sample=14, worst_first=False):
+              run_sample=6, valid_sample=14, worst_first=False, kick_vop=8e-3):
     """A synthetic channel run: Vo settles geometrically on each step, alternates by the chop residue."""
     vref = 0.9
     boundary0 = 1.40675e-6
@@ -148,15 +154,19 @@ def staircase(gain=1.005, offset=0.5e-3, loop=0.9, chop=2e-3, cm=3e-3, steps=((0
     # outside phi3 vo carries a kick that a read at the wrong edge would catch
     vo = np.where(slot < 430, vo + 20e-3, vo)
     vo = np.where(sample < 1, 0.0, vo)
+    # a kick after the read instant lands on VOP alone
+    kick = np.where((sample >= 1) & (slot >= 613), kick_vop, 0.0)
     phi3 = (sample >= 1) & (slot >= 43 * 10)
     dcc = np.array([schedule[i - 1] if 1 <= i <= len(schedule) else schedule[0] for i in index])
     # the dC/C label moves mid-phi1, as in the deck
     dcc_late = np.array([schedule[min(max(i - 1, 0), len(schedule) - 1)] for i in np.where(slot < 100, index - 1, index)])
     data = {
         "time": t,
-        "v(vop)": 1.5 + cm + vo,
+        "v(vop)": 1.5 + cm + vo + kick,
         "v(von)": 1.5 + cm - vo,
         STROBE: np.where(phi3, VDD, 0.0),
+        "v(clk)": clock(t, boundary0),
+        "v(vcm)": np.full_like(t, 1.5),
         "v(valid)": np.where(phi3 & (sample >= valid_sample), VDDL, 0.0),
         "v(refp)": np.full_like(t, 2.4),
         "v(refn)": np.full_like(t, 0.6),
@@ -310,6 +320,81 @@ def test_conversion_refuses_a_run_without_both_signs():
     data, en_time, _ = staircase(steps=((0.2, 16), (0.25, 10)))
     with pytest.raises(MeasureError):
         measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
+def test_samples_are_read_a_period_and_a_half_before_the_boundary():
+    # an 8 mV kick on VOP alone after the read instant would move Vo by 4 mV
+    for kick in (8e-3, -8e-3):
+        data, en_time, _ = staircase(kick_vop=kick)
+        figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+        assert figures["gain_error_pct"] == pytest.approx(0.5, abs=0.01)
+        assert figures["reading_error_mv"] == pytest.approx(1.625, abs=0.01)
+
+
+def test_samples_refuse_a_run_without_its_clock():
+    data, en_time, _ = staircase()
+    del data["v(clk)"]
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
+def test_samples_refuse_a_clock_out_of_step_with_the_boundaries():
+    data, en_time, _ = staircase()
+    data["v(clk)"] = clock(data["time"], 1.40675e-6 + SAMPLE / 64)
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
+def test_output_swing_of_single_samples_from_the_first_valid():
+    # single samples carry Vo, the chop of 2 mV and the common mode of 3 mV;
+    # +0.25 reads 0.25 * 0.9 * 1.005 + 0.5 mV once settled
+    settled = 0.25 * 0.9 * 1.005 + 0.5e-3
+    for cm in (3e-3, -3e-3):
+        data, en_time, _ = staircase(cm=cm, kick_vop=0.0)
+        figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+        wider, narrower = ("vop_swing_mv", "von_swing_mv") if cm > 0 else ("von_swing_mv", "vop_swing_mv")
+        assert figures[wider] == pytest.approx((settled + 2e-3 + 3e-3) * 1e3, abs=0.01)
+        assert figures[narrower] == pytest.approx((settled + 2e-3 - 3e-3) * 1e3, abs=0.01)
+        assert figures["output_swing_mv"] == figures[wider]
+
+
+def test_output_swing_needs_vcm():
+    data, en_time, _ = staircase()
+    del data["v(vcm)"]
+    with pytest.raises(MeasureError):
+        measure.conversion(data, VDD, VDDL, en_time, STROBE)
+
+
+def quiet_record(first, second, names=("v(vop)", "v(von)")):
+    """A record held at 1.7 and 1.3 V that moves by 1 mV at two times after a read instant at 10 ns."""
+    t = np.arange(0, 60e-9, 0.1e-9)
+    data = {"time": t, "v(vop)": np.full_like(t, 1.7), "v(von)": np.full_like(t, 1.3)}
+    for name, at in zip(names, (first, second)):
+        data[name] = data[name] + np.where(t >= 10e-9 + at, 1e-3, 0.0)
+    return data
+
+
+def test_quiet_time_is_the_first_move_of_either_output():
+    for names in (("v(vop)", "v(von)"), ("v(von)", "v(vop)")):
+        data = quiet_record(5e-9, 12e-9, names)
+        assert measure.quiet_time(data, [10e-9], [30e-9]) == pytest.approx(5e-9, abs=0.11e-9)
+
+
+def test_quiet_time_ignores_moves_inside_the_band():
+    data = quiet_record(5e-9, 12e-9)
+    data["v(vop)"] = 1.7 + np.where(data["time"] >= 15e-9, 0.5 * measure.SETTLE_BAND, 0.0)
+    assert measure.quiet_time(data, [10e-9], [30e-9]) == pytest.approx(12e-9, abs=0.11e-9)
+
+
+def test_quiet_time_of_a_still_output_runs_past_the_boundary():
+    data = quiet_record(1.0, 1.0)
+    assert measure.quiet_time(data, [10e-9], [30e-9]) == pytest.approx(20e-9 + measure.HALF_PERIOD, abs=1e-12)
+
+
+def test_quiet_time_refuses_a_record_that_ends_at_the_read():
+    data = quiet_record(5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.quiet_time(data, [59.95e-9], [70e-9])
 
 
 def test_conversion_refuses_a_run_without_its_strobe():

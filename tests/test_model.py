@@ -250,12 +250,16 @@ def channel_run(path, settle=0.1, count=11, drop=None):
     held = np.zeros_like(t)
     common = np.zeros_like(t)
     strobe = np.zeros_like(t)
+    clock = np.zeros_like(t)
     for k, end in enumerate(ends):
         now = (t > end - sample + 30e-9) & (t <= end + 10e-9)
         held[now], common[now] = vo[k], cm[k]
         strobe[(t > end - 430e-9) & (t <= end)] = 3.3
-    names = ["time", "v(vop)", "v(von)", "v(valid)", "v(x_chip.pl_pm)", "v(refp)", "v(refn)", "v(dcc)", "v(en)"]
-    columns = [t, 1.5 + common + held, 1.5 + common - held, np.zeros_like(t), strobe, np.full_like(t, 2.4),
+        clock[(t > end - 80e-9) & (t <= end - 60e-9)] = 1.2
+        clock[(t > end - 40e-9) & (t <= end - 20e-9)] = 1.2
+    names = ["time", "v(vop)", "v(von)", "v(valid)", "v(x_chip.pl_pm)", "v(clk)", "v(refp)", "v(refn)", "v(dcc)",
+             "v(en)"]
+    columns = [t, 1.5 + common + held, 1.5 + common - held, np.zeros_like(t), strobe, clock, np.full_like(t, 2.4),
                np.full_like(t, 0.6), np.full_like(t, 0.2), np.where(t > en, 1.2, 0.0)]
     if drop:
         index = names.index(drop)

@@ -43,6 +43,7 @@ def opened_run(drift=50e-6, loop=0.5, chop=2e-3, settled=0.18, open_at=13, en_lo
         "v(vop)": 1.5 + vo,
         "v(von)": 1.5 - vo,
         STROBE: np.where(phi3, VDD, 0.0),
+        "v(clk)": np.where(((t - boundary0) / (SAMPLE / 32)) % 1.0 < 0.5, VDDL, 0.0),
         "v(refp)": np.full_like(t, 2.4),
         "v(refn)": np.full_like(t, 0.6),
         "v(dcc)": np.full_like(t, 0.2),
