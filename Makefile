@@ -8,7 +8,7 @@ GDS     := $(BUILD)/gds/gm_core.gds
 PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout layout-image channel noise flow test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings crossings-conversion run-supply-order run-open-sensor
+.PHONY: all layout layout-image channel noise flow test signoff clean run-vcm-shift run-testmode-uncoupled run-plate-double run-gm-cm-current run-noise-devices run-noise-transient run-mismatch crossings crossings-conversion run-sensor-ends run-supply-order run-open-sensor
 
 all: $(VVP) layout
 
@@ -85,6 +85,10 @@ crossings: all
 # hours of one core in all
 crossings-conversion: all
 	scripts/crossings.sh conversion
+
+# the channel with the supported sensor at the ends of its loop gain
+run-sensor-ends: all
+	scripts/sensor_ends.sh
 
 clean:
 	rm -rf $(BUILD)

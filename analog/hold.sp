@@ -12,10 +12,10 @@ xpb vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u ng=1  ; pmos reference, unit for th
 
 * first stage
 xpt tail vbp vdda vdda sg13_hv_pmos w=12.8u l=2u ng=4  ; 16 uA tail, 3.2x unit, sets the slew rate with cc
-xm1 d1 xp tail vdda sg13_hv_pmos w=6u l=1u ng=2  ; gm about 52 uS; pmos because a low output common mode must not cut the pair off
-xm2 d2 xn tail vdda sg13_hv_pmos w=6u l=1u ng=2  ; matched to xm1
-xnla d1 ib vss vss sg13_hv_nmos w=4.9u l=2u ng=1  ; 12 uA: 8 uA from the pair plus 4 uA injected by the cmfb, trimmed for its low vds
-xnlb d2 ib vss vss sg13_hv_nmos w=4.9u l=2u ng=1  ; matched to xnla
+xm1 d1 xp tail tail sg13_hv_pmos w=12u l=1u ng=4  ; pmos because a low output common mode must not cut the pair off; wide and with its bulk on the tail, so the tail keeps its headroom at 3.0 V and 125 C
+xm2 d2 xn tail tail sg13_hv_pmos w=12u l=1u ng=4  ; matched to xm1
+xnla d1 ib vss vss sg13_hv_nmos w=4.8u l=2u ng=1  ; 12 uA: 8 uA from the pair plus 4 uA injected by the cmfb; set so that the output common mode lies within 8 mV of VCM at every crossing of the ranges
+xnlb d2 ib vss vss sg13_hv_nmos w=4.8u l=2u ng=1  ; matched to xnla
 
 * second stage
 xd1 op d1 vss vss sg13_hv_nmos w=40u l=0.5u ng=4  ; 40 uA, gm about 0.64 mS keeps the 5 pF pole above 2x crossover

@@ -4,14 +4,23 @@ channel: the whole laucap channel converting the bench sensor from EN
 .include ../analog/laucap.sp
 
 .param vcm_shift=0
+* bench sensor: C1 = c_sensor (1 + dC/C), C2 = c_sensor (1 - dC/C), PM to substrate c_sub
+.param c_sensor=1p
+.param c_sub=2p
+.param c_pad=0.3p
 .param tb=1406.25n
 .param tsample=1.25u
 * the first step from EN is full scale; the next ones land mid-phi1, while
 * S1, S2 and PM are all at F. The first step rides out the next stage's first
 * charge at VALID, and each of the others lasts one sample longer than the
-* slow corner needs for its last two pairs to settle
-.param tstep1={tb + 18*tsample + 195n}
-.param tstep2={tb + 28*tsample + 195n}
+* slow corner needs for its last two pairs to settle. A sensor with a lower
+* loop gain needs longer steps
+.param first_samples=18
+.param second_samples=10
+.param third_samples=12
+.param tstep1={tb + first_samples*tsample + 195n}
+.param tstep2={tb + (first_samples + second_samples)*tsample + 195n}
+.csparam tstop={tb + (first_samples + second_samples + third_samples)*tsample + 103.75n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
 * (uic): the power-down state has an operating point that ngspice cannot find
@@ -42,30 +51,30 @@ vtest_en test_en 0 0
 vtest_sign test_sign 0 0
 vtest_run test_run 0 0
 
-* bench sensor: C1 = 1 pF (1 + x), C2 = 1 pF (1 - x). Each value of x has its
-* own pair of capacitors, switched in mid-phi1 while S1, S2 and PM all sit at F,
-* because a behavioural ddt() capacitor in ngspice lost most of its charge
+* each value of dC/C has its own pair of capacitors, switched in mid-phi1
+* while S1, S2 and PM all sit at F, because a behavioural ddt() capacitor in
+* ngspice lost most of its charge
 vdcc dcc 0 pwl(0 0.25 {tstep1} 0.25 {tstep1 + 1n} 0.2 {tstep2} 0.2 {tstep2 + 1n} -0.2)
 vsel_full sel_full 0 pwl(0 1 {tstep1} 1 {tstep1 + 1n} 0)
 vsel_plus sel_plus 0 pwl(0 0 {tstep1} 0 {tstep1 + 1n} 1 {tstep2} 1 {tstep2 + 1n} 0)
 vsel_minus sel_minus 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} 1)
-c1_plus s1 n1_plus 1.2p
-c2_plus s2 n2_plus 0.8p
+c1_plus s1 n1_plus {1.2 * c_sensor}
+c2_plus s2 n2_plus {0.8 * c_sensor}
 s1_plus n1_plus pm sel_plus 0 sensor_switch
 s2_plus n2_plus pm sel_plus 0 sensor_switch
-c1_minus s1 n1_minus 0.8p
-c2_minus s2 n2_minus 1.2p
+c1_minus s1 n1_minus {0.8 * c_sensor}
+c2_minus s2 n2_minus {1.2 * c_sensor}
 s1_minus n1_minus pm sel_minus 0 sensor_switch
 s2_minus n2_minus pm sel_minus 0 sensor_switch
-c1_full s1 n1_full 1.25p
-c2_full s2 n2_full 0.75p
+c1_full s1 n1_full {1.25 * c_sensor}
+c2_full s2 n2_full {0.75 * c_sensor}
 s1_full n1_full pm sel_full 0 sensor_switch
 s2_full n2_full pm sel_full 0 sensor_switch
 .model sensor_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
-csub pm 0 2p
-cpad_s1 s1 0 0.3p
-cpad_s2 s2 0 0.3p
-cpad_pm pm 0 0.3p
+csub pm 0 {c_sub}
+cpad_s1 s1 0 {c_pad}
+cpad_s2 s2 0 {c_pad}
+cpad_pm pm 0 {c_pad}
 
 * next stage: 1 pF a side sampled in phi3
 s_next_p vop next_p valid 0 sample_switch
@@ -89,7 +98,7 @@ option reltol=5e-5
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(vcm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)
-tran 10n 51.51u uic
+tran 10n $&tstop uic
 rusage totaltime
 if length(time) < 1000
   echo "error: transient did not run"
