@@ -18,8 +18,6 @@ channel: the whole laucap channel converting the bench sensor from EN
 .param first_samples=18
 .param second_samples=10
 .param third_samples=12
-.param tstep1={tb + first_samples*tsample + 195n}
-.param tstep2={tb + (first_samples + second_samples)*tsample + 195n}
 .csparam tstop={tb + (first_samples + second_samples + third_samples)*tsample + 103.75n}
 
 * supplies and references rise together in 50 ns and the run starts from zero
@@ -54,10 +52,14 @@ vtest_run test_run 0 0
 * each value of dC/C has its own pair of capacitors, switched in mid-phi1
 * while S1, S2 and PM all sit at F, because a behavioural ddt() capacitor in
 * ngspice lost most of its charge
-vdcc dcc 0 pwl(0 0.25 {tstep1} 0.25 {tstep1 + 1n} 0.2 {tstep2} 0.2 {tstep2 + 1n} -0.2)
-vsel_full sel_full 0 pwl(0 1 {tstep1} 1 {tstep1 + 1n} 0)
-vsel_plus sel_plus 0 pwl(0 0 {tstep1} 0 {tstep1 + 1n} 1 {tstep2} 1 {tstep2 + 1n} 0)
-vsel_minus sel_minus 0 pwl(0 0 {tstep2} 0 {tstep2 + 1n} 1)
+vdcc dcc 0 pwl(0 0.25 {tb + first_samples*tsample + 195n} 0.25 {tb + first_samples*tsample + 196n} 0.2
++ {tb + (first_samples + second_samples)*tsample + 195n} 0.2 {tb + (first_samples + second_samples)*tsample + 196n} -0.2
++ {tb + (first_samples + second_samples + third_samples)*tsample} -0.2)
+vsel_full sel_full 0 pwl(0 1 {tb + first_samples*tsample + 195n} 1 {tb + first_samples*tsample + 196n} 0)
+vsel_plus sel_plus 0 pwl(0 0 {tb + first_samples*tsample + 195n} 0 {tb + first_samples*tsample + 196n} 1
++ {tb + (first_samples + second_samples)*tsample + 195n} 1 {tb + (first_samples + second_samples)*tsample + 196n} 0)
+vsel_minus sel_minus 0 pwl(0 0 {tb + (first_samples + second_samples)*tsample + 195n} 0
++ {tb + (first_samples + second_samples)*tsample + 196n} 1)
 c1_plus s1 n1_plus {1.2 * c_sensor}
 c2_plus s2 n2_plus {0.8 * c_sensor}
 s1_plus n1_plus pm sel_plus 0 sensor_switch
@@ -92,9 +94,9 @@ set num_threads=1
 set xtrtol=7
 * the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
 option chgtol=1e-13
-* at reltol 1e-4 the pairs at the fast corner swing by up to 0.25 mV with a
-* period of four samples, a pattern of the solver's own that vanishes at 5e-5
-option reltol=5e-5
+* the solver's own wander of settled pairs, 0.25 mV at reltol 1e-4 and up to
+* 49 uV at 5e-5 (sf and fs), stays within 9 uV at 3e-5
+option reltol=3e-5
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(vcm) v(refp) v(refn) v(dcc) v(en) i(vdda) i(vddl)

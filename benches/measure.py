@@ -130,7 +130,9 @@ def samples(data, strobe, level, clock_level):
         raise MeasureError("no clock edge before the first sample boundary")
     at = falls[index]
     lead = ends - at
-    if np.any(lead < 2.5 * HALF_PERIOD) or np.any(lead > 3.5 * HALF_PERIOD):
+    # the boundary lags its clock edge by the level shifter, and by up to a
+    # time step more where the clock's crossings are no breakpoints
+    if np.any(lead < 2.5 * HALF_PERIOD) or np.any(lead >= 4 * HALF_PERIOD):
         raise MeasureError("the clock does not fall a period and a half before each sample boundary")
     vop = np.interp(at, t, column(data, "v(vop)"))
     von = np.interp(at, t, column(data, "v(von)"))
@@ -287,12 +289,22 @@ def conversion(data, vdd, vddl, run_start, strobe, wake=True):
     figures["valid_after_en_us"] = (rises[0] - run_start) * 1e6
     figures["valid_error_mv"] = abs(float(vo_pair[marked[0]] - first["vo"])) * 1e3
 
-    # single samples that the next stage takes, from the first VALID on
+    # single samples that the next stage takes, from the first VALID on: the
+    # last two pairs of each step, and every sample, which includes the first
+    # ones after the staircase's instant steps of dC/C
+    vcm = np.interp(s["at"], t, column(data, "v(vcm)"))
     given = s["t"] > rises[0]
-    vcm = np.interp(s["at"][given], t, column(data, "v(vcm)"))
-    figures["vop_swing_mv"] = float(np.max(np.abs(s["vop"][given] - vcm))) * 1e3
-    figures["von_swing_mv"] = float(np.max(np.abs(s["von"][given] - vcm))) * 1e3
+    held = np.zeros(len(given), dtype=bool)
+    for x in steps:
+        held[x["end"] - 3:x["end"] + 1] = True
+    held &= given
+    if not np.any(held):
+        raise MeasureError("no settled sample after the first VALID")
+    figures["vop_swing_mv"] = float(np.max(np.abs(s["vop"][held] - vcm[held]))) * 1e3
+    figures["von_swing_mv"] = float(np.max(np.abs(s["von"][held] - vcm[held]))) * 1e3
     figures["output_swing_mv"] = max(figures["vop_swing_mv"], figures["von_swing_mv"])
+    peaks = np.maximum(np.abs(s["vop"][given] - vcm[given]), np.abs(s["von"][given] - vcm[given]))
+    figures["output_peak_mv"] = float(np.max(peaks)) * 1e3
     return figures
 
 

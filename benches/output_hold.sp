@@ -60,7 +60,8 @@ set num_threads=1
 set xtrtol=7
 * the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
 option chgtol=1e-13
-* the held output is followed to within 45 uV, as the channel bench reads it
+* the held output is followed to within 45 uV; the solver's wander from
+* sample to sample does not enter a quiet time within one sample
 option reltol=5e-5
 set wr_vecnames
 set wr_singlescale

@@ -68,9 +68,9 @@ set num_threads=1
 set xtrtol=7
 * the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
 option chgtol=1e-13
-* at reltol 1e-4 a settled pair can still jump by 0.1 mV (ff, 3.6 V, -40 C),
-* the solver's own pattern, as in the channel deck
-option reltol=5e-5
+* a settled pair can still jump by 0.1 mV at reltol 1e-4 (ff, 3.6 V, -40 C)
+* and by 82 uV at 5e-5 (sf), the solver's own wander, as in the channel deck
+option reltol=3e-5
 set wr_vecnames
 set wr_singlescale
 save v(vop) v(von) v(valid) v(x_chip.pl_pm) v(clk) v(refp) v(refn) v(dcc) v(en)

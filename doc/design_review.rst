@@ -277,6 +277,48 @@ covering test is part of later work, the table says so.
        reltol 1e-4 and 1e-5 and at chgtol 1e-13 and 1e-15 with the pulse
        clock (recorded runs); the ``offset`` row read 0.122 mV, worst of 20
        seeds, in the sign-off run of CI.
+   * - R21
+     - At ss, 3.0 V, 125 C with worst-case passives the channel read a gain
+       error of 1.32 % and test mode 1.30 %, every step settled, with the
+       hold stage's common mode 47 mV off. The staircases read each sample
+       1 ns before PL_PM fell, which with the slowest level shifters lay
+       2 ns after VALID fell and inside the kick of the boundary's edges,
+       and the F select, which follows the hold pair controls, kicks only
+       the output it releases.
+     - blocker
+     - Each sample is read at the clock's falling edge where VALID falls,
+       as the next stage takes it. VALID comes from one falling-edge flop
+       and closes at slot 61, a period before the Gm output gate closes and
+       a period and a half before the boundary, so the held output stays
+       within 45 uV for 41 ns after it at every corner and crossing run.
+       The rows ``output_hold`` (channel, every corner) and
+       ``output_hold_hot`` (a short run from EN at ss, 3.0 V, 125 C) hold
+       that time at 10 ns or more.
+     - Known-answer tests of the read instant and of the quiet time in both
+       orders; the logic bench checks that VALID closes a period before the
+       Gm gate and the hold pairs switch. At ss, 3.0 V, 125 C the channel
+       read 0.245 % with the hold stage unchanged and 0.233 % after R22, and
+       test mode 0.207 % (recorded runs, crossings of the ranges).
+   * - R22
+     - At ff, 3.0 V, 125 C single samples alternated by about ±24 mV, VOP
+       left VCM ± 0.25 V and wake-up could not be read. Read where VALID
+       falls, the hold stage's common mode was 17 mV off there and 15 mV
+       at ss, 3.0 V, 125 C, and VOP reached VCM + 0.265 V at full scale,
+       because each sample carries twice the common-mode offset on the
+       output that F does not sit on.
+     - major
+     - The hold stage's input pair is twice as wide with its bulk on the
+       tail, which leaves the tail about 0.1 V more at 3.0 V, and its loads
+       are 4.8 um wide, which centres the common-mode feedback's offset
+       over the ranges. The channel bench prints the largest single-sample
+       \|VOP - VCM\| and \|VON - VCM\| from the first VALID on, and the row
+       ``output_window`` holds them at 250 mV.
+     - The channel at the eight crossings (``make crossings-conversion``):
+       hold common mode -5.2 to +5.1 mV, largest single sample VCM + 0.239 V
+       at ff, 3.0 V, 125 C, wake-up 10.0 to 13.75 us with every first step
+       settled; at the locked corners 227.0 / 227.2 / 231.0 mV (recorded
+       runs). Hold phase margins 65.6 to 71.4 degrees at every corner and
+       crossing.
    * - R23
      - The channel and test-mode benches read each step at its last even-odd
        pair without checking it. In test mode at slow the -0.2 step still

@@ -340,7 +340,9 @@ def test_samples_refuse_a_run_without_its_clock():
 
 def test_samples_refuse_a_clock_out_of_step_with_the_boundaries():
     data, en_time, _ = staircase()
-    data["v(clk)"] = clock(data["time"], 1.40675e-6 + SAMPLE / 64)
+    # a clock 7 % fast drifts through every lead within a few samples
+    t = data["time"]
+    data["v(clk)"] = np.where(((t - 1.40675e-6) / (SAMPLE / 32 / 1.07)) % 1.0 < 0.5, VDDL, 0.0)
     with pytest.raises(MeasureError):
         measure.conversion(data, VDD, VDDL, en_time, STROBE)
 
@@ -356,6 +358,18 @@ def test_output_swing_of_single_samples_from_the_first_valid():
         assert figures[wider] == pytest.approx((settled + 2e-3 + 3e-3) * 1e3, abs=0.01)
         assert figures[narrower] == pytest.approx((settled + 2e-3 - 3e-3) * 1e3, abs=0.01)
         assert figures["output_swing_mv"] == figures[wider]
+
+
+def test_output_peak_takes_the_overshoot_after_a_step():
+    # L = 1.4 overshoots the 0.36 V step from +0.2 to -0.2 by 0.4 of it in its
+    # first sample; the settled swing stays with the last two pairs of each step
+    data, en_time, pair = staircase(loop=1.4, offset=0.0, chop=0.0, cm=0.0, kick_vop=0.0,
+                                    steps=((0.25, 30), (0.2, 30), (-0.2, 30)))
+    figures = measure.conversion(data, VDD, VDDL, en_time, STROBE)
+    settled = 0.25 * 0.9 * 1.005
+    assert figures["output_swing_mv"] == pytest.approx(settled * 1e3, abs=0.01)
+    overshoot = 0.2 * 0.9 * 1.005 + 0.4 * 0.4 * 0.9 * 1.005
+    assert figures["output_peak_mv"] == pytest.approx(overshoot * 1e3, abs=0.01)
 
 
 def test_output_swing_needs_vcm():

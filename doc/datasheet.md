@@ -39,7 +39,7 @@ Each sample lasts 32 clock periods (1.25 us) in three phases.
 |---|---|---|
 | phi1 | 10 | S1, S2, PM and the Gm input plate sit at F. The Gm stage auto-zeroes, and the integrator stores its own offset for correlated double sampling. |
 | phi2 | 11 | The stators step to the references. The Gm stage integrates its own offset with sign -s while its plate stays at F. |
-| phi3 | 11 | The plate joins PM, and the Gm stage integrates signal and offset with sign +s. The tracking hold pair samples the integrator at the end, and VALID is high. |
+| phi3 | 11 | The plate joins PM, and the Gm stage integrates signal and offset with sign +s. The tracking hold pair samples the integrator at the end. VALID is high from slot 43 to slot 60. |
 
 F is VOP on even samples and VON on odd ones, the references swap with it,
 and s alternates between +1 and -1. The loop therefore forces VOP to
@@ -76,7 +76,7 @@ later, and VOP and VON are never joined through F.
 | TEST_SIGN | input | VDDL | test capacitor sign in test mode by pins: 1 is +dC |
 | TEST_RUN | input | VDDL | starts the sequenced test on its rising edge |
 | TEST_DONE | output | VDDL | high at the end of the sequenced test until TEST_RUN falls |
-| VALID | output | VDDL | high during phi3 once the output has settled after wake-up |
+| VALID | output | VDDL | high in phi3, slots 43 to 60, once the output has settled after wake-up |
 
 EN, TEST_EN, TEST_SIGN and TEST_RUN pass two-stage synchronisers, so they can
 change at any time. A change of EN, TEST_EN or TEST_SIGN takes effect at the
@@ -97,8 +97,8 @@ next sample boundary after the synchroniser.
 | Reference source impedance | | 50 | | ohm |
 
 The sensor's C1 + C2 sets the loop gain together with the PM capacitance.
-The loop converges for any L between 0 and 2 and is designed for 0.4 to 1.5,
-so C1 + C2 of 1.5 to 3 pF with the 2 pF to substrate suits it.
+The loop converges for any L between 0 and 2 and is designed for 0.4 to 1.5.
+The sensors that the channel supports are given under Supported sensor.
 
 ## Electrical characteristics
 
@@ -162,6 +162,41 @@ are open.
 
 ![Wake-up and staircase of the channel at typical](channel_typ.png)
 
+## Supported sensor
+
+| Parameter | Min | Bench | Max | Unit |
+|---|---|---|---|---|
+| C1 + C2 at dC/C = 0 | 1.5 | 2 | 3 | pF |
+| PM to substrate, pad included | 2.3 | 2.3 | 3.3 | pF |
+| Each stator's pad to substrate | | 0.3 | 0.5 | pF |
+| dC/C | -0.25 | | 0.25 | |
+
+The loop gain follows from the sensor as
+
+L = L_bench (C1 + C2) / 2 pF × 4.43 pF / (C1 + C2 + C_PM + 0.13 pF),
+
+where C_PM is PM's capacitance to substrate with its pad, 0.13 pF is PM's own
+wiring and switches with the Gm plate, and L_bench is the model's L with the
+bench sensor from the block runs at each corner. The lowest L comes with
+1.5 pF and 3.3 pF, the highest with 3 pF and 2.3 pF. The stator pads do not
+enter L, but they load F in phi1.
+
+| Corner | L, bench sensor | L, lowest | L, highest |
+|---|---|---|---|
+| typical | 0.93 | 0.63 | 1.14 |
+| slow | 0.77 | 0.52 | 0.94 |
+| fast | 1.12 | 0.75 | 1.37 |
+| ss, 3.0 V, 125 C, wcs | 0.73 | 0.49 | 0.89 |
+| ff, 3.0 V, 125 C, bcs | 1.10 | 0.74 | 1.34 |
+| ss, 3.6 V, -40 C, wcs | 0.79 | 0.53 | 0.97 |
+| ff, 3.6 V, -40 C, bcs | 1.19 | 0.80 | 1.46 |
+| sf, 3.3 V, 27 C | 0.93 | 0.62 | 1.13 |
+| fs, 3.3 V, 27 C | 0.94 | 0.63 | 1.15 |
+| tt, wcs passives | 0.78 | 0.53 | 0.96 |
+| tt, bcs passives | 1.13 | 0.76 | 1.38 |
+
+SENSOR_RUNS
+
 ## Timing
 
 | Event | Time after EN rises | Notes |
@@ -171,10 +206,15 @@ are open.
 | Vo within 0.1 % of full scale | 10.0 to 12.5 us | full-scale step from EN, EN just after a boundary |
 | First VALID | 14.6 us | eight samples after the reset, with EN just after a boundary; a count of samples, the same at every corner |
 
-VALID is high from slot 43 to slot 63 of every sample once the channel has
-settled. The next stage samples VOP and VON while VALID is high, and holds
-its value when VALID falls, 19.5 ns before the next sample begins. A reading
-is the mean of two successive samples.
+VALID is high from slot 43 to slot 60 of every sample once the channel has
+settled, and falls on the clock's falling edge at slot 61, 58.6 ns before the
+next sample begins. The next stage samples VOP and VON while VALID is high and
+holds its value when VALID falls. The Gm output gate closes at slot 63 and the
+hold pairs switch at the boundary, and both edges kick the outputs, so the
+outputs are held within 45 uV for at least 40.9 ns after the clock edge at
+which VALID falls, at every corner and crossing run. The next stage must end
+its sampling within that time. A reading is the mean of two successive
+samples.
 
 ## Power-down
 
