@@ -18,7 +18,7 @@ from benches import measure  # noqa: E402
 
 def main(folder, out, title):
     data = measure.load(f"{folder}/channel.dat")
-    s = measure.samples(data, measure.CHANNEL_STROBE, 3.3 / 2)
+    s = measure.samples(data, measure.CHANNEL_STROBE, 3.3 / 2, 1.2 / 2)
     t = s["t"] * 1e6
     pair = measure.pairs(s["vo"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)

@@ -5,10 +5,11 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 out=build/sensor-ends
-# C1 + C2 = 1.5 pF with 3.3 pF from PM to substrate, pad included, and longer
-# steps for the slower loop; C1 + C2 = 3 pF with 2.3 pF. Stator pads 0.5 pF
-low="--at c_sensor=0.75e-12 --at c_sub=2.8e-12 --at c_pad=0.5e-12 --at first_samples=26 --at second_samples=16 --at third_samples=16"
-high="--at c_sensor=1.5e-12 --at c_sub=1.8e-12 --at c_pad=0.5e-12"
+# C1 + C2 = 1.8 pF and 3 pF, each with 2.3 pF from PM to substrate (pad
+# included) and 0.5 pF on each stator pad. Both ends leave more of the error
+# a sample than the bench sensor, so their steps are longer
+low="--at c_sensor=0.9e-12 --at c_sub=1.8e-12 --at c_pad=0.5e-12 --at second_samples=16 --at third_samples=16"
+high="--at c_sensor=1.5e-12 --at c_sub=1.8e-12 --at c_pad=0.5e-12 --at second_samples=16 --at third_samples=16"
 runs="low slow signoff/laucap.toml
 low ss_3v0_hot runs/crossings.toml
 high fast signoff/laucap.toml
