@@ -297,8 +297,9 @@ covering test is part of later work, the table says so.
      - Known-answer tests of the read instant and of the quiet time in both
        orders; the logic bench checks that VALID closes a period before the
        Gm gate and the hold pairs switch. At ss, 3.0 V, 125 C the channel
-       read 0.245 % with the hold stage unchanged and 0.233 % after R22, and
-       test mode 0.207 % (recorded runs, crossings of the ranges).
+       read 0.245 % with the hold stage unchanged and 0.230 % after R22, and
+       test mode 0.202 % (``make crossings-conversion`` at c411d27, recorded
+       runs).
    * - R22
      - At ff, 3.0 V, 125 C single samples alternated by about ±24 mV, VOP
        left VCM ± 0.25 V and wake-up could not be read. Read where VALID
@@ -313,12 +314,13 @@ covering test is part of later work, the table says so.
        over the ranges. The channel bench prints the largest single-sample
        \|VOP - VCM\| and \|VON - VCM\| from the first VALID on, and the row
        ``output_window`` holds them at 250 mV.
-     - The channel at the eight crossings (``make crossings-conversion``):
-       hold common mode -5.2 to +5.1 mV, largest single sample VCM + 0.239 V
-       at ff, 3.0 V, 125 C, wake-up 10.0 to 13.75 us with every first step
-       settled; at the locked corners 227.0 / 227.2 / 231.0 mV (recorded
-       runs). Hold phase margins 65.6 to 71.4 degrees at every corner and
-       crossing.
+     - The channel at the eight crossings (``make crossings-conversion`` at
+       c411d27, recorded runs): hold common mode -5.1 to +5.1 mV, largest
+       single sample VCM + 0.239 V at ff, 3.0 V, 125 C, wake-up 10.0 to
+       13.75 us, every step settled. At the locked corners the largest settled
+       single sample read 226.8 / 227.3 / 230.8 mV in the sign-off run of CI at
+       f48ca6d. Hold phase margins 65.6 to
+       71.4 degrees at every corner and crossing (recorded runs).
    * - R23
      - The channel and test-mode benches read each step at its last even-odd
        pair without checking it. In test mode at slow the -0.2 step still

@@ -29,7 +29,7 @@ device is an sg13_hv transistor, a cap_cmim or an rppd.
 ## Results
 
 The figures below are from one run of `bash .ci/run` in a clean clone of this
-tree (commit 3cccb3b, on 8 cores, with the shared documents beside it, an
+tree (commit f48ca6d, on 8 cores, with the shared documents beside it, an
 empty HOME and CI=true), which runs `signoff run` on `signoff/gm.toml` and
 `signoff/laucap.toml`. Every channel row simulates the Gm core as extracted
 from its layout, with the other blocks as schematics with estimated wire
@@ -39,69 +39,71 @@ the recorded runs beside CI are in `doc/runs.md`.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Gain error, normal mode | at most 1 % | 0.204 % | 0.413 % | 0.221 % | channel, extracted core |
-| Gain error, test mode by pins | at most 1 % | 0.193 % | 0.390 % | 0.240 % | testmode, extracted core |
-| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | channel, extracted core |
+| Gain error, normal mode | at most 1 % | 0.222 % | 0.213 % | 0.228 % | channel, extracted core |
+| Gain error, test mode by pins | at most 1 % | 0.210 % | 0.174 % | 0.229 % | testmode, extracted core |
+| Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.467 mV | 0.458 mV | 0.526 mV | channel, extracted core |
 | Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model against transistors at dC/C = 0.2 | at most 1 % | 0.135 % | 0.541 % | 0.343 % | model and channel, extracted core |
-| Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate from per-phase .noise |
+| Model against transistors at dC/C = 0.2 | at most 1 % | 0.154 % | 0.165 % | 0.152 % | model and channel, extracted core |
+| Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.673 uV/rtHz | | estimate from per-phase .noise |
 | Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.117 mV | | | gm_offset, transistors |
 | Wake-up from EN to 0.1 % of full scale | at most 40 us | 10.00 us | 12.50 us | 10.00 us | channel, extracted core |
-| Active power (sequencer not included) | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | channel, extracted core |
+| Active power (sequencer not included) | at most 1.5 mW, typical | 0.588 mW | 0.400 mW | 0.928 mW | channel, extracted core |
 | Power-down current at 3.6 V, 125 C | at most 2 uA, fast | | | 0.080 uA | powerdown, schematic |
 | Power-down current with VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | powerdown, schematic |
 | Integrator phase margin, differential / CMFB | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 | loops, transistors |
-| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 | loops, transistors |
+| Hold phase margin, differential / CMFB | at least 60 / 45 deg | 69.1 / 68.7 | 69.8 / 71.0 | 68.1 / 65.8 | loops, transistors |
 | Gm auto-zero loop phase margin | at least 60 deg | 98.2 | 98.8 | 98.7 | loops, transistors |
 | Bias start-up, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us | bias, transistors |
 | Sequencer testbench failures | 0 | 0 | | | logic, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Setup / hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.186 / 0.115 ns | | | flow, routed |
+| Setup / hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 3.334 / 0.112 ns | | | flow, routed |
 | Violations after detailed routing | 0 | 0 | | | flow, routed |
 | Staircase steps not settled, channel / test mode | 0 | 0 / 0 | 0 / 0 | 0 / 0 | channel and testmode, extracted core |
+| Output held after VALID falls, to 45 uV | at least 10 ns | 41.03 ns | 41.41 ns | 40.92 ns | channel, extracted core |
+| Output held after VALID falls, ss, 3.0 V, 125 C | at least 10 ns | | 41.47 ns | | output_hold, extracted core |
+| Largest settled single sample, \|VOP - VCM\| or \|VON - VCM\| | at most 250 mV | 226.8 mV | 227.3 mV | 230.8 mV | channel, extracted core |
 | Model bench's transistor run not settled | 0 | 0 | 0 | 0 | model |
 | Gm core transconductance, drawn core alone | 13 to 37 uS | 25.1 uS | 22.7 uS | 27.2 uS | gm.toml, extracted |
 
-Beside the rows, the channel read Vo = 225.43 / 180.37 / -180.35 mV at dC/C =
-+0.25, +0.2 and -0.2 at typical. Each step is read only once its last two
-even-odd pairs agree within 45 uV, a fifth of the 0.1 % band; they agreed
-within 11 uV at every corner in both benches. VALID first rose 14.59 us after
-EN, when Vo was within 0.014 / 0.031 / 0.007 mV of its settled value. The
-model reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design
-window of 0.4 to 1.5. The sequencer's routed flow put its power at 174 uW
-(fast Liberty, vectorless), which the datasheet adds to the channel's power.
-The drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the planted
+Beside the rows, the channel read Vo = 225.47 / 180.41 / -180.39 mV at dC/C =
++0.25, +0.2 and -0.2 at typical. Each sample is read at the clock's falling
+edge where VALID falls, as the next stage takes it, and each step only once
+its last two even-odd pairs agree within 45 uV, a fifth of the 0.1 % band;
+they agreed within 24 uV at every corner in both benches. VALID first rose
+14.59 us after EN, when Vo was within 0.013 / 0.024 / 0.016 mV of its settled
+value. The hold stage's common mode was 0.2 / -1.7 / 1.9 mV off. The model
+reads L = 0.93 / 0.77 / 1.12 from its block runs, inside the design window of
+0.4 to 1.5. The sequencer's routed flow put its power at 175 uW (fast
+Liberty, vectorless), which the datasheet adds to the channel's power. The
+drawn Gm core is 115.4 um by 103.6 um, passes DRC and LVS, and the planted
 layout fault (one load finger on the wrong side) is caught by LVS. The
 planted circuit fault in the hold stage's Miller capacitors (a tenth of their
 size) is caught by the loops bench, and the planted logic fault (phi1 decoded
 one period long) by the logic testbench. Two planted faults aim at a figure
-of the model, and both are caught. With the Miller capacitors at six times
-their size the model's agreement with the transistors read 1.106 / 1.813 /
-1.043 %, and with the hold stage's output sources at a quarter of their
-current 1.132 % at typical and 31.4 % at slow, where the faulty channel swings
-and is read at the worse of its last two pairs.
+of the model, and both are caught at slow. With the Miller capacitors at six
+times their size the model's agreement with the transistors read 0.894 /
+1.698 / 0.695 %, and with the hold stage's output sources at a quarter of
+their current 0.568 / 23.3 / 0.141 %, where the faulty channel swings and is
+read at the worse of its last two pairs.
 
-That CI run took 21 min 20 s on 8 cores and 127.5 minutes of CPU, inside the
-30 minutes and 150 minutes that the simulation budget allows. Its verdicts
-were SIGNOFF PASS for `gm` and for `laucap`, where all 26 rows were met and
-all four planted faults were caught. An earlier tree (commit 1031a30),
-whose test-mode transient ran at reltol 1e-4 and read the test-mode gain
-error at 0.181 / 0.432 / 0.181 %, took 19 min 56 s and 115.2 minutes of CPU
-on 8 cores, and 1 h 6 min 28 s and 130.1 minutes pinned to two cores
-(`taskset -c 0,1`), inside the 90 minutes asked of a 2-core machine. An
-earlier run of nearly the same tree took 157.5 minutes of CPU on 8 cores,
-with every bench 30 to 50 % slower on the same machine, so the CPU figure
-moves by that much from run to run.
+That CI run took 27 min 27 s on 8 cores and 159.7 minutes of CPU (9509 s
+user and 71 s system). The wall time is inside the 30 minutes that the
+simulation budget allows, but the CPU is over its 150 minutes, and the
+pending list holds it. Its verdicts were SIGNOFF PASS for `gm` and for
+`laucap`, where all 29 rows were met and all four planted faults were
+caught, and `make test` passed 205 tests. It was not run pinned to two
+cores. The channel and test-mode transients now run at reltol 3e-5, which
+settles their steps at every crossing of the ranges, and their six runs
+took 100 minutes of the total (recorded runs, sign-off run of CI).
 
-Over the specification's ranges the channel does not yet meet every row. At
-ss, 3.0 V, 125 C with worst-case passives the gain error is 1.32 % in normal
-mode and 1.30 % in test mode, against 1 %, and at the two hot 3.0 V
-crossings and at ff, 3.6 V, -40 C single held samples leave the output
-port's VCM ± 0.25 V by up to 41 mV. At the two hot 3.0 V crossings the model
-bench's transistor run has not settled when it is read. The other seven crossings meet every
-channel and test-mode row, with every step settled. These runs are in
-`doc/runs.md` (crossings of the ranges), and the misses are on the pending
-list.
+At the eight crossings of supply, temperature and process run beside the
+locked corners (`make crossings-conversion`, recorded runs in `doc/runs.md`),
+every channel and test-mode row held. The gain error
+was 0.157 to 0.230 % in normal mode and 0.135 to 0.228 % in test mode, the
+wake-up 10.0 to 13.75 us, the hold stage's common mode within ±5.1 mV, and
+single held samples within VCM ± 0.239 V, with every step settled. The
+channel supports sensors with C1 + C2 from 1.8 to 3 pF at 2.3 pF from PM to
+substrate (datasheet, supported sensor).
 
 ![Vo of each sample and of each even-odd pair in the channel run at typical](doc/channel_typ.png)
 
@@ -117,7 +119,7 @@ list.
 | `benches/` | the ngspice decks and commands of every row, `measure.py`, which reads their data files, the noise estimator, the model, logic and flow benches, and `gm_offset_phases.py`, which generates the gm_offset bench's phase sources (`gm_offset_phases.sp`) from the sequencer's RTL |
 | `signoff/` | the sign-off configurations of the channel and of the drawn Gm core, the channel's locked limits and the pending list |
 | `runs/` | configurations of the recorded runs that CI does not make: the crossings of the ranges, the mismatch runs of the whole channel, the noise checks and the open-sensor run |
-| `scripts/` | the plate-double and crossing runs, and the plots |
+| `scripts/` | the plate-double, crossing and sensor-end runs, and the plots |
 | `tests/` | tests of the measurements and the noise estimator, their input cases, and the planted faults |
 | `doc/` | the datasheet, the production test procedure, the design review table, the recorded runs, the noise estimate, the Gm core layout and the notes on design failures |
 
@@ -177,6 +179,8 @@ Recorded runs, which CI does not make (their figures are in `doc/runs.md`):
 | Target | Run |
 |---|---|
 | `make crossings` | the short benches (level_shifter, bias, powerdown with and without VDDL, loops, gm_offset at its nominal) at eight crossings of the ranges beside the locked corners; `JOBS=N` runs N at a time |
+| `make crossings-conversion` | the channel, test mode and the output_hold bench at the eight crossings, with a table of their figures; `JOBS=N` runs N at a time (about four hours of one core) |
+| `make run-sensor-ends` | the channel with the supported sensor at the ends of its loop gain, each at the corners where that end is reached |
 | `signoff sim runs/crossings.toml channel --corner ss_3v0_hot -j 1` | the channel at one crossing; testmode and model run the same way, each crossing in its own `--out` folder |
 | `make run-mismatch` | the channel and test mode at typical with three fixed seeds each |
 | `make run-supply-order` | power-down with VDDL rising 10 us after VDDA |

@@ -103,7 +103,7 @@ The sensors that the channel supports are given under Supported sensor.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of CI named in the project's
-runs record (commit 3cccb3b, on 8 cores), at the corners of the specification: typical (tt,
+runs record (commit f48ca6d, on 8 cores), at the corners of the specification: typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
 3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
 source column says what was simulated: "extracted" is the whole channel in
@@ -116,45 +116,47 @@ last even-odd pair of a step whose last two pairs agree within 45 uV.
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.204 % | 0.413 % | 0.221 % | extracted |
-| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.193 % | 0.390 % | 0.240 % | extracted |
-| Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.437 mV | 1.054 mV | 0.496 mV | extracted |
-| Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.006 mV | 0.010 mV | 0.008 mV | extracted |
-| Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
-| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.135 % | 0.541 % | 0.343 % | model and extracted |
+| Gain error, normal mode | dC/C = ±0.2, bench sensor | at most 1 % | 0.222 % | 0.213 % | 0.228 % | extracted |
+| Gain error, test mode | by pins, ±dC, 20 fF stator coupling | at most 1 % | 0.210 % | 0.174 % | 0.229 % | extracted |
+| Reading error | largest \|Vo - Vref dC/C\| at +0.25, +0.2, -0.2 | at most 4.5 mV | 0.467 mV | 0.458 mV | 0.526 mV | extracted |
+| Offset | (Vo(+0.2) + Vo(-0.2))/2 | | 0.012 mV | 0.016 mV | 0.008 mV | extracted |
+| Nonlinearity | ±0.25 dC/C, best-fit line, of 225 mV | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.7e-06 % | model |
+| Model agreement | Vo at dC/C = 0.2, model against transistors | at most 1 % | 0.154 % | 0.165 % | 0.152 % | model and extracted |
 | Loop gain L | from block runs | 0.4 to 1.5 (design window) | 0.93 | 0.77 | 1.12 | model |
-| Output noise | 10 Hz to 1 kHz, 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.790 uV/rtHz | | estimate |
+| Output noise | 10 Hz to 1 kHz, 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.673 uV/rtHz | | estimate |
 | Gm residual offset | worst of 20 fixed seeds | at most 0.5 mV, typical | 0.117 mV | | | transistors |
 | Wake-up | EN to Vo within 0.1 % of full scale, full-scale step | at most 40 us | 10.00 us | 12.50 us | 10.00 us | extracted |
 | First VALID after EN | EN 2 ns after a sample boundary | | 14.59 us | 14.59 us | 14.59 us | extracted |
-| Vo error at the first VALID | against the settled Vo | 0.225 mV (0.1 % of full scale) | 0.014 mV | 0.031 mV | 0.007 mV | extracted |
-| Active power, channel | VDDA and VDDL, converting | at most 1.5 mW, typical | 0.590 mW | 0.401 mW | 0.931 mW | extracted |
-| Active power, sequencer | 25.6 MHz, vectorless, fast Liberty | | 174 uW | | | routed flow |
+| Vo error at the first VALID | against the settled Vo | 0.225 mV (0.1 % of full scale) | 0.013 mV | 0.024 mV | 0.016 mV | extracted |
+| Output held after VALID falls | from the clock edge at which VALID falls until VOP or VON moves by 45 uV | at least 10 ns | 41.03 ns | 41.41 ns | 40.92 ns | extracted |
+| Output held after VALID falls, ss, 3.0 V, 125 C | the same, output_hold bench | at least 10 ns | | 41.47 ns | | extracted |
+| Largest single sample | \|VOP - VCM\| or \|VON - VCM\|, last two pairs of each step | at most 250 mV | 226.8 mV | 227.3 mV | 230.8 mV | extracted |
+| Active power, channel | VDDA and VDDL, converting | at most 1.5 mW, typical | 0.588 mW | 0.400 mW | 0.928 mW | extracted |
+| Active power, sequencer | 25.6 MHz, vectorless, fast Liberty | | 175 uW | | | routed flow |
 | Power-down current | EN low, from VDDA | at most 2 uA, fast | | | 0.080 uA | extracted |
 | Power-down current, VDDL absent | VDDL at 0 V | at most 2 uA, fast | | | 0.057 uA | extracted |
 | Integrator phase margin, differential / CMFB | real load | at least 60 / 45 deg | 77.3 / 91.2 | 78.0 / 91.5 | 76.3 / 91.2 | transistors |
-| Hold phase margin, differential / CMFB | real load | at least 60 / 45 deg | 72.3 / 68.4 | 73.1 / 70.7 | 71.2 / 65.6 | transistors |
+| Hold phase margin, differential / CMFB | real load | at least 60 / 45 deg | 69.1 / 68.7 | 69.8 / 71.0 | 68.1 / 65.8 | transistors |
 | Gm auto-zero loop phase margin | | at least 60 deg | 98.2 | 98.8 | 98.7 | transistors |
 | Bias start-up | to 5 % of final, worse of EN edge and supply ramp | at most 10 us | 0.147 us | 0.153 us | 0.145 us | transistors |
-| Sequencer setup / hold slack | routed, slow and fast Liberty, 5 % derate | at least 0 ns | 3.186 / 0.115 ns | | | routed flow |
+| Sequencer setup / hold slack | routed, slow and fast Liberty, 5 % derate | at least 0 ns | 3.334 / 0.112 ns | | | routed flow |
 | Sequencer routing violations | DRC and antenna after detailed routing | 0 | 0 | | | routed flow |
 
 The channel's active power leaves out the sequencer, because d_cosim draws no
 supply current. The flow's figure for the sequencer is vectorless and taken
 at the fast Liberty corner (1.32 V, -40 C), so it bounds the logic's share
-from above: 0.174 mW, which brings the typical total to 0.764 mW.
-The noise at slow and 125 C splits into the hold stage (0.739), the Gm
-stage (0.250), PM kT/C (0.122) and the plate's kT/C (0.015), all
+from above: 0.175 mW, which brings the typical total to 0.763 mW.
+The noise at slow and 125 C splits into the hold stage (0.613), the Gm
+stage (0.250), PM kT/C (0.122) and the plate's kT/C (0.016), all
 in uV/rtHz.
 
 The channel and its test mode were also run at eight crossings of the
-supply, temperature and process ranges (recorded runs, crossings of the
-ranges, on the decks of commit 3cccb3b). At seven of them every channel and
-test-mode row above holds, with every step settled. At ss, 3.0 V, 125 C with worst-case passives the gain error is 1.32 % in
-normal mode and 1.30 % in test mode, outside the 1 % limit, and single held
-samples reach VCM + 0.291 V there, VCM + 0.281 V at ff, 3.0 V, 125 C and
-VCM + 0.252 V at ff, 3.6 V, -40 C, outside the output's VCM ± 0.25 V. These
-are open.
+supply, temperature and process ranges (`make crossings-conversion`, recorded
+runs, on the decks of commit c411d27). Every channel and test-mode row above
+holds at each of them, with every step settled: the gain error is 0.157 to
+0.230 % in normal mode and 0.135 to 0.228 % in test mode, the wake-up 10.0 to
+13.75 us, the hold stage's common mode -5.1 to +5.1 mV, and single held
+samples stay within VCM ± 0.239 V (ff, 3.0 V, 125 C).
 
 ![Vo and its error from the model, with the transistor points](model_typ.png)
 
@@ -166,8 +168,8 @@ are open.
 
 | Parameter | Min | Bench | Max | Unit |
 |---|---|---|---|---|
-| C1 + C2 at dC/C = 0 | 1.5 | 2 | 3 | pF |
-| PM to substrate, pad included | 2.3 | 2.3 | 3.3 | pF |
+| C1 + C2 at dC/C = 0 | 1.8 | 2 | 3 | pF |
+| PM to substrate, pad included | | 2.3 | | pF |
 | Each stator's pad to substrate | | 0.3 | 0.5 | pF |
 | dC/C | -0.25 | | 0.25 | |
 
@@ -177,25 +179,38 @@ L = L_bench (C1 + C2) / 2 pF × 4.43 pF / (C1 + C2 + C_PM + 0.13 pF),
 
 where C_PM is PM's capacitance to substrate with its pad, 0.13 pF is PM's own
 wiring and switches with the Gm plate, and L_bench is the model's L with the
-bench sensor from the block runs at each corner. The lowest L comes with
-1.5 pF and 3.3 pF, the highest with 3 pF and 2.3 pF. The stator pads do not
-enter L, but they load F in phi1.
+bench sensor, from the block runs at each corner. A sensor with another C_PM
+is supported where its L lies between the two ends below at every corner.
+The lowest L must still bring Vo within 0.1 % of full scale before the first
+VALID, and the highest must settle the staircase's steps, as the runs below
+show. The stator pads do not enter L, but they load F in phi1.
 
-| Corner | L, bench sensor | L, lowest | L, highest |
+| Corner | L, bench sensor | L, C1 + C2 = 1.8 pF | L, C1 + C2 = 3 pF |
 |---|---|---|---|
-| typical | 0.93 | 0.63 | 1.14 |
-| slow | 0.77 | 0.52 | 0.94 |
-| fast | 1.12 | 0.75 | 1.37 |
-| ss, 3.0 V, 125 C, wcs | 0.73 | 0.49 | 0.89 |
-| ff, 3.0 V, 125 C, bcs | 1.10 | 0.74 | 1.34 |
-| ss, 3.6 V, -40 C, wcs | 0.79 | 0.53 | 0.97 |
-| ff, 3.6 V, -40 C, bcs | 1.19 | 0.80 | 1.46 |
-| sf, 3.3 V, 27 C | 0.93 | 0.62 | 1.13 |
-| fs, 3.3 V, 27 C | 0.94 | 0.63 | 1.15 |
-| tt, wcs passives | 0.78 | 0.53 | 0.96 |
-| tt, bcs passives | 1.13 | 0.76 | 1.38 |
+| typical | 0.93 | 0.88 | 1.14 |
+| slow | 0.77 | 0.73 | 0.94 |
+| fast | 1.12 | 1.05 | 1.37 |
+| ss, 3.0 V, 125 C, wcs | 0.73 | 0.69 | 0.89 |
+| ff, 3.0 V, 125 C, bcs | 1.10 | 1.03 | 1.34 |
+| ss, 3.6 V, -40 C, wcs | 0.79 | 0.74 | 0.97 |
+| ff, 3.6 V, -40 C, bcs | 1.19 | 1.12 | 1.46 |
+| sf, 3.3 V, 27 C | 0.93 | 0.87 | 1.13 |
+| fs, 3.3 V, 27 C | 0.94 | 0.88 | 1.15 |
+| tt, wcs passives | 0.78 | 0.74 | 0.96 |
+| tt, bcs passives | 1.13 | 1.07 | 1.38 |
 
-SENSOR_RUNS
+The channel was run with each end of the range at the corners where it gives
+its lowest and highest L (recorded runs, sensors at the ends of the loop
+gain; `make run-sensor-ends`), with 0.5 pF on each stator pad and the
+staircase's later steps lengthened to 16 samples. With 1.8 pF at slow and at
+ss, 3.0 V, 125 C, and with 3 pF at fast, at ff, 3.0 V, 125 C and at
+ff, 3.6 V, -40 C, every step settled and every channel row held: gain error
+0.163 to 0.244 %, wake-up 13.75 us (15.0 us with 1.8 pF at ss, 3.0 V, 125 C,
+where the first VALID marks a pair 0.097 mV from its settled value), and
+single settled samples within VCM ± 0.244 V. With the bench's 10-sample
+steps, 3 pF at ff, 3.6 V, -40 C is still closing by half its error a sample
+at the end of its +0.2 step. L_bench is taken from the model bench's block
+runs at each corner (the sign-off run of CI and the recorded crossing runs).
 
 ## Timing
 
@@ -265,8 +280,16 @@ ohm in series with each.
 
 **Output.** VOP and VON are driven by the hold stage only in their own
 samples and move at every phase 1. Read them only while VALID is high, and
-average an even and an odd sample, or the hold stage's common-mode offset
-(up to 10 mV) appears in single samples with alternating sign.
+average an even and an odd sample. The hold stage's common-mode offset and
+the constant part of the switch charges appear in single samples with
+alternating sign: at the crossings of the ranges (recorded runs, on the
+decks of c411d27) single samples of Vo alternated by up to ±8.7 mV around
+their pair at ff, 3.0 V, 125 C and by at most ±3.7 mV at the others, and
+each output by up to ±8.8 mV, while single samples stayed within
+VCM ± 0.239 V. With the 3 pF sensor an instant step of dC/C from +0.2 to
+-0.2, which no sensor makes within a sample, overshoots in its first sample
+to VCM ± 0.263 V at fast (recorded runs, sensors at the ends of the loop
+gain).
 
 **Layout.** The Gm core is drawn and extracted. Route PM as a short, shielded
 net: every femtofarad on it lowers the loop gain, and coupling from a stator

@@ -7,7 +7,168 @@ a run says "extracted core", and the schematic elsewhere.
 
 ## Runs of the present tree
 
-The present tree adds to the one below a settle check on every step of the
+The present tree reads each sample where VALID falls, at the clock's falling
+edge a period and a half before the sample boundary, and VALID comes from one
+falling-edge flop that closes at slot 61. The hold stage's input pair is
+twice as wide with its bulk on the tail, and its loads are 4.8 um wide. The
+channel and test-mode transients run at reltol 3e-5, the channel bench prints
+the largest single-sample excursion of VOP and VON and the quiet time after
+the read, and a short bench (output_hold) follows the held output from EN at
+full scale. The channel deck takes the sensor's capacitances and the step
+lengths as parameters, with the bench sensor as default.
+
+### Crossings of the ranges
+
+`make crossings-conversion` on c411d27 (`JOBS=5`, beside the sensor-end
+runs): the channel, test mode and the output_hold bench at the eight
+crossings of `runs/crossings.toml`, each with `signoff sim
+runs/crossings.toml BENCH --corner CROSSING -j 1` in its own folder. Settle
+figures are the last two pairs' difference, +0.25 / +0.2 / -0.2 in the
+channel and +0.2 / -0.2 in test mode; the largest single samples are those
+of the last two pairs of each step from the first VALID on.
+
+| Crossing | Gain error | Reading error | Wake-up | Hold CM | VOP - VCM / VCM - VON | Quiet time, channel / output_hold | Settle, uV | Test gain error | Test settle, uV |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot (ss, 3.0 V, 125 C, wcs) | 0.230 % | 0.505 mV | 13.75 us | 3.0 mV | 231.1 / 225.5 mV | 41.39 / 41.47 ns | 13.4 / 22.3 / 16.0 | 0.202 % | 12.0 / 23.1 |
+| ff_3v0_hot (ff, 3.0 V, 125 C, bcs) | 0.228 % | 0.507 mV | 10.00 us | 5.1 mV | 239.0 / 229.1 mV | 41.08 / 41.10 ns | 6.4 / 2.6 / 1.3 | 0.228 % | 1.9 / 0.1 |
+| ss_3v6_cold (ss, 3.6 V, -40 C, wcs) | 0.157 % | 0.379 mV | 12.50 us | -5.1 mV | 223.2 / 233.1 mV | 41.01 / 41.03 ns | 27.1 / 12.3 / 1.3 | 0.135 % | 4.4 / 7.7 |
+| ff_3v6_cold (ff, 3.6 V, -40 C, bcs) | 0.209 % | 0.455 mV | 11.25 us | -2.8 mV | 226.1 / 231.5 mV | 40.88 / 40.87 ns | 8.7 / 31.8 / 1.9 | 0.209 % | 6.2 / 1.3 |
+| sf (3.3 V, 27 C) | 0.214 % | 0.469 mV | 11.25 us | 1.5 mV | 229.4 / 226.6 mV | 41.07 / 41.08 ns | 5.2 / 8.4 / 2.0 | 0.200 % | 1.9 / 7.6 |
+| fs (3.3 V, 27 C) | 0.207 % | 0.459 mV | 10.00 us | -1.1 mV | 224.5 / 226.7 mV | 41.04 / 41.06 ns | 11.5 / 2.9 / 0.2 | 0.198 % | 2.5 / 0.4 |
+| tt_wcs (3.3 V, 27 C) | 0.223 % | 0.507 mV | 12.50 us | -0.9 mV | 224.8 / 226.8 mV | 41.07 / 41.07 ns | 6.2 / 3.2 / 2.2 | 0.198 % | 9.5 / 3.9 |
+| tt_bcs (3.3 V, 27 C) | 0.219 % | 0.483 mV | 10.00 us | 1.5 mV | 230.4 / 227.7 mV | 41.03 / 41.03 ns | 4.9 / 17.1 / 29.5 | 0.221 % | 25.4 / 0.7 |
+
+Every step settled in both modes and every channel and test-mode row held
+at each crossing. VALID first rose 14.59 us after EN everywhere, and the
+largest single sample lay within VCM ± 0.239 V. Single samples of Vo
+alternated around their pair by up to ±8.7 mV at ff_3v0_hot and at most
+±3.7 mV elsewhere, and each output by up to ±8.8 mV (the last four samples
+of each step, read from the same data files by a one-off script that is
+not part of the project, through the measurement's `samples`).
+
+### Sensors at the ends of the loop gain
+
+The channel with the supported sensor at each end (`signoff sim CONFIG
+channel --corner C -j 1` with `--at c_sensor=...`, `c_sub`, `c_pad` and the
+step lengths, as `make run-sensor-ends` gives them; 0.5 pF on each stator pad
+and 2.3 pF from PM to substrate, pad included, in every run). The 3 pF runs
+at fast and ff_3v0_hot were made on 22085f8 at reltol 5e-5 with the bench's
+steps of 18, 10 and 12 samples, the others on c411d27 at 3e-5 with steps of
+18, 16 and 16:
+
+| C1 + C2 | Corner | L, model / measured | Gain error | Reading error | Wake-up | Vo error at the first VALID | Largest settled sample / peak after a step | Settle, uV | Quiet time |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.8 pF | slow | 0.73 / 0.70 | 0.226 % | 0.483 mV | 13.75 us | 0.041 mV | 227.4 / 227.4 mV | 12.2 / 2.8 / 0.1 | 41.41 ns |
+| 1.8 pF | ss_3v0_hot | 0.69 / 0.66 | 0.244 % | 0.535 mV | 15.00 us | 0.097 mV | 231.0 / 231.1 mV | 18.3 / 0.6 / 0.6 | 41.39 ns |
+| 3 pF | fast | 1.37 / 1.34 | 0.170 % | 0.392 mV | 13.75 us | 0.019 mV | 232.7 / 263.1 mV | 12.1 / 29.9 / 19.0 | 40.94 ns |
+| 3 pF | ff_3v0_hot | 1.34 / 1.34 | 0.163 % | 0.367 mV | 13.75 us | 0.007 mV | 243.7 / 253.7 mV | 10.7 / 37.8 / 26.4 | 41.10 ns |
+| 3 pF | ff_3v6_cold | 1.46 / 1.39 | 0.166 % | 0.384 mV | 13.75 us | 0.101 mV | 234.1 / 234.2 mV | 9.9 / 4.8 / 7.7 | 40.88 ns |
+
+Every step settled and every channel row held at both ends. The model's L
+is the one of the datasheet's formula, and the measured one the channel
+bench's estimate from the first step. The peak after a step is the first
+sample after the staircase's instant step from +0.2 to -0.2, which the
+highest L overshoots. The same 3 pF sensor at ff_3v6_cold with the bench's
+10-sample steps at 3e-5 left its +0.2 step 86.8 uV from settled, its pairs
+still closing by half each sample, and at 5e-5 (22085f8) 78.9 uV; a 1.5 pF
+sensor with 3.3 pF from PM to substrate (L 0.49 at ss_3v0_hot) brought Vo
+within 0.1 % only at 20.0 us, 1.89 mV from settled at the first VALID, so
+the supported range starts at 1.8 pF with 2.3 pF.
+
+### Sign-off run of CI
+
+`/usr/bin/time -v bash .ci/run` in a clean clone of f48ca6d, with the shared
+documents beside it, HOME set to an empty folder and CI=true, on 8 cores (one
+test-mode crossing run still finishing beside it for its first minutes):
+exit 0, 27 min 27 s of wall time and 159.7 minutes of CPU (9509 s + 71 s),
+SIGNOFF PASS for gm and laucap, 29 of 29 rows met and 4 of 4 planted faults
+caught, 205 tests passed. The CPU is over the 150 minutes of the budget, and
+the pending list holds it. By their run folders the channel took 19.4 /
+19.7 / 19.2 minutes at typical / slow / fast, test mode 14.0 / 14.5 /
+13.5, the model 4.3 / 5.2 / 3.3, output_hold at ss, 3.0 V, 125 C 4.0, the
+flow 2.2 and a gm_offset seed about 50 s; the faults took 429 s of wall
+time. The run was not repeated on 2 cores.
+
+| Bench | Corner | Figures |
+|---|---|---|
+| channel | typ / slow / fast | Vo at +0.25 225.47 / 225.46 / 225.53 mV, at +0.2 180.41 / 180.40 / 180.42 mV, at -0.2 -180.39 / -180.37 / -180.40 mV; offset 0.012 / 0.016 / 0.008 mV; settle figures at most 2.3 / 13.1 / 23.3 uV; valid_error_mv 0.013 / 0.024 / 0.016; hold CM 0.2 / -1.7 / 1.9 mV; largest settled sample 226.8 / 227.3 / 230.8 mV, peak 226.9 / 227.3 / 230.8 mV; quiet time 41.03 / 41.41 / 40.92 ns |
+| testmode | typ / slow / fast | gain error 0.210 / 0.174 / 0.229 %; settle figures at most 3.9 / 10.5 / 1.2 uV; hold CM 0.3 / -1.7 / 1.9 mV |
+| output_hold | slow at 125 C | quiet time 41.47 ns |
+| model | typ / slow / fast | agreement 0.154 / 0.165 / 0.152 %, transistor Vo 180.28 / 180.30 / 180.27 mV after 9 / 11 / 9 samples, last pairs 90 / 15 / 94 uV apart; L 0.931 / 0.770 / 1.117 |
+| model, fault `hold_miller_size` | typ / slow / fast | agreement 0.894 / 1.698 / 0.695 %, last pairs 0.80 / 1.35 / 0.32 mV apart |
+| model, fault `hold_output_source` | typ / slow / fast | agreement 0.568 / 23.3 / 0.141 %, last pairs 0.50 / 6.00 / 0.15 mV apart |
+| noise | slow, 125 C | 0.673 uV/rtHz: hold 0.613, Gm 0.250, PM kT/C 0.122, plate kT/C 0.016 |
+| gm_offset | typ, 20 seeds | offset_mv 0.0066 to 0.1173 |
+| flow | (its own corners) | setup 3.334 ns, hold 0.112 ns, 0 violations, 175 uW at the fast Liberty corner, vectorless |
+
+### Read instant and VALID
+
+The channel at the two hot 3.0 V crossings with the new read instant and the
+hold stage unchanged (`signoff sim runs/crossings.toml channel --corner C -j 1`
+on 4cc7582, two at a time beside other runs):
+
+| Crossing | Gain error | Reading error | Hold CM | VOP / VCM - VON, largest single sample | Quiet time | Wake-up |
+|---|---|---|---|---|---|---|
+| ss_3v0_hot | 0.245 % | 0.525 mV | 14.7 mV | 249.7 / 220.5 mV | 41.5 ns | 13.75 us |
+| ff_3v0_hot | 0.234 % | 0.456 mV | 16.9 mV | 264.9 / 231.2 mV | 41.1 ns | 10.00 us |
+
+Every step settled in both. The same deck read 1.321 % and 46.7 mV at
+ss_3v0_hot when it read 1 ns before PL_PM fell (crossings of the ranges,
+under the runs before the read where VALID falls). The output_hold bench read
+a quiet time of 41.08 ns at typical and 41.47 ns at ss_3v0_hot on 4cc7582, and
+2.01 ns at typical on the same tree with VALID closing at slot 63 (not
+committed), where the Gm output gate's edge at slot 63 moved VOP by 0.37 mV
+2 ns after the read and let it back within 45 uV 4 ns later.
+
+### Hold stage's common mode
+
+The hold stage's loops after the change (`signoff sim signoff/laucap.toml
+loops` and `signoff sim runs/crossings.toml loops` at the eight crossings, on
+22085f8): hold phase margin 67.5 to 70.5 degrees and its common-mode loop
+65.6 to 71.4 degrees, the integrator 75.9 to 78.6 / 90.4 to 92.6 degrees and
+the Gm auto-zero loop 96.0 to 103.6 degrees; the loops bench now converges at
+ss_3v0_hot, where it had found no operating point.
+
+The channel and test mode at the locked corners on 22085f8, at reltol 5e-5
+(`signoff sim signoff/laucap.toml channel -j 2`, and testmode the same way):
+
+| Corner | Gain error | Reading error | Hold CM | Largest single sample | Quiet time | Wake-up | Test gain error |
+|---|---|---|---|---|---|---|---|
+| typical | 0.202 % | 0.448 mV | 0.2 mV | 227.0 mV | 41.08 ns | 10.00 us | 0.177 % |
+| slow | 0.215 % | 0.464 mV | -1.6 mV | 227.2 mV | 41.39 ns | 12.50 us | 0.173 % |
+| fast | 0.214 % | 0.515 mV | 2.0 mV | 231.0 mV | 40.94 ns | 10.00 us | 0.218 % |
+
+Every step settled. The same runs at the eight crossings (`make
+crossings-conversion` on 22085f8, five at a time beside other runs):
+
+| Crossing | Gain error | Reading error | Wake-up | Hold CM | VOP - VCM / VCM - VON | Quiet time | Unsettled steps | Test gain error | Test unsettled |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot | 0.233 % | 0.512 mV | 13.75 us | 3.0 mV | 231.2 / 225.5 mV | 41.47 ns | 0 | 0.207 % | 0 |
+| ff_3v0_hot | 0.220 % | 0.477 mV | 10.00 us | 5.1 mV | 239.2 / 229.1 mV | 41.10 ns | 0 | 0.210 % | 0 |
+| ss_3v6_cold | 0.154 % | 0.331 mV | 12.50 us | -5.2 mV | 223.1 / 233.2 mV | 41.03 ns | 0 | 0.111 % | 0 |
+| ff_3v6_cold | 0.209 % | 0.411 mV | 11.25 us | -2.8 mV | 226.1 / 231.5 mV | 40.87 ns | 0 | 0.178 % | 0 |
+| sf | 0.236 % | 0.515 mV | 11.25 us | 1.5 mV | 229.5 / 226.7 mV | 41.08 ns | 1 (-0.2, 48.6 uV) | 0.220 % | 1 (-0.2, 81.7 uV) |
+| fs | 0.197 % | 0.442 mV | 10.00 us | -1.1 mV | 224.5 / 226.7 mV | 41.06 ns | 1 (+0.2, 48.2 uV) | 0.177 % | 0 |
+| tt_wcs | 0.222 % | 0.534 mV | 12.50 us | -0.8 mV | 224.9 / 226.8 mV | 41.07 ns | 0 | 0.193 % | 0 |
+| tt_bcs | 0.219 % | 0.446 mV | 10.00 us | 1.6 mV | 230.7 / 227.7 mV | 41.03 ns | 0 | 0.189 % | 0 |
+
+The three unsettled steps missed the 45 uV band by the solver's wander of
+single samples (notes, settled pairs that still wandered). One run each of
+the same decks with one option changed: the channel at fs at chgtol 1e-14
+settled to 4.7 / 2.7 / 0.8 uV with 59 % more time points (gain error
+0.206 %); at reltol 3e-5 the channel at fs settled to 11.5 / 2.9 / 0.2 uV with
+12 % more, the channel at sf to 5.2 / 8.4 / 2.0 uV (0.214 %) and test mode at
+sf to 1.9 / 7.6 uV (0.200 %) with 13 % more. The decks now run at 3e-5.
+
+The model bench at the two hot 3.0 V crossings on c411d27 (`signoff sim
+runs/crossings.toml model --corner C -j 1`): agreement 0.163 % at ss_3v0_hot,
+transistor Vo 180.29 mV after 12 samples with the last pairs 142 uV apart,
+and 0.218 % at ff_3v0_hot, 180.39 mV after 9 samples, 48 uV apart; both
+settled, against 1.431 % and 0.682 % with both unsettled before.
+
+## Runs before the read where VALID falls
+
+This tree (up to commit e5791af) adds to the one below a settle check on every step of the
 channel and test-mode staircases, with steps sized for the slow corner, a
 breakpoint 30 ps after every clock crossing in the whole-channel transients,
 reltol 5e-5 in the channel and test-mode transients (test mode since the

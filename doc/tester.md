@@ -16,7 +16,7 @@ supplies and the logic pins are checked on the way.
 | VSS | ground |
 | REFP, REFN, VCM | 2.4 V, 0.6 V and 1.5 V, each buffered, with REFP - REFN measured by the tester's voltmeter |
 | S1, S2, PM | left open (probe and pad capacitance only) |
-| VOP, VON | differential digitiser, 1 pF or less a side, strobed by VALID |
+| VOP, VON | differential digitiser, 1 pF or less a side, strobed by VALID and done sampling within 10 ns after VALID falls |
 | CLK | 25.6 MHz, 1.2 V swing |
 | RST_N, EN, TEST_EN, TEST_SIGN, TEST_RUN | digital drivers at 1.2 V |
 | TEST_DONE, VALID | digital comparators at 0.6 V |
@@ -56,16 +56,16 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 | Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C (recorded run); 0.080 uA at fast, 3.6 V, 125 C (sign-off run of CI) |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
 | VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
-| Test gain error | at most 0.65 % | 1 % in both modes | 0.193 / 0.390 / 0.240 % at typical / slow / fast; 0.031 to 0.166 % in three mismatch seeds at typical, on the benches before the settle check |
-| Offset | within ±2.0 mV | reading error at most 4.5 mV | -0.007 / -0.001 / 0.007 mV at typical / slow / fast |
+| Test gain error | at most 0.65 % | 1 % in both modes | 0.210 / 0.174 / 0.229 % at typical / slow / fast; 0.135 to 0.228 % at the crossings of the ranges; 0.031 to 0.166 % in three mismatch seeds at typical, on the benches before the settle check |
+| Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.010 / 0.015 / 0.009 mV at typical / slow / fast |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
 
 The guard bands come from the corner runs of the channel and of its test mode
 in the sign-off run of CI, and from three mismatch seeds of both at typical
 (`make run-mismatch`, run on the benches before each step was checked for
 settling), all in the project's runs record. The normal-mode gain error was at
-most 0.023 % above the test-mode gain error at any corner (slow; 0.153 % on
-the benches before the settle check), at most 0.029 % at the crossings of the
+most 0.039 % above the test-mode gain error at any corner (slow; 0.153 % on
+the benches before the settle check), at most 0.028 % at the crossings of the
 ranges (recorded runs), and 0.270 % above it in the first
 mismatch seed, and the tester adds about
 0.07 % (Vref read to 0.1 mV, VOP - VON read to 50 uV, and the output noise of

@@ -51,3 +51,17 @@ then its last single sample jumped by 0.2 mV, so the last two pairs lay
 Fix: the test-mode deck runs at reltol 5e-5 too, which costs it about 20 %
 more CPU (637 to 745 s a corner against 520 to 576 s, eight runs at a time).
 
+
+Cause, fourth part: once the outputs were read where VALID falls and the
+hold stage's common mode was centred, the channel at the crossings of the
+ranges (`make crossings-conversion` at 22085f8) left its +0.2 step at fs and
+its -0.2 step at sf unsettled by a hair (48.2 and 48.6 uV), and test mode its
+-0.2 step at sf (81.7 uV). Single samples on the output that F sat on moved
+by 0.1 to 0.2 mV from sample to sample while the outputs stood still within
+each sample, and every binding row held. The channel at fs settled to
+4.7 uV at chgtol 1e-14, with 59 % more time points, and at reltol 3e-5 to
+11.5 uV, with 12 % more; at sf, reltol 3e-5 settled the channel to 8.4 uV and
+test mode to 7.6 uV (the decks of 22085f8 with the one option changed, one
+run each).
+
+Fix: the channel and test-mode decks run at reltol 3e-5.
