@@ -139,7 +139,7 @@ The run times below are those of the recorded runs in `doc/runs.md`, on one
 core each.
 
 The main job, the whole channel converting the bench sensor at the typical
-corner from EN, printing Vo at each step and its figures (14 to 18 minutes of
+corner from EN, printing Vo at each step and its figures (about 19 minutes of
 one core):
 
     make channel
