@@ -23,8 +23,6 @@ SAMPLE = 1.25e-6
 CHANNEL_STROBE = "v(x_chip.pl_pm)"
 CLOCK = "v(clk)"
 HALF_PERIOD = SAMPLE / 64
-# the port's window around VCM
-OUTPUT_WINDOW = 0.25
 # gm_offset's quiet samples must repeat those before them to within 0.01 mV at
 # pm; a run that has not settled reads far past the offset limit instead
 OFFSET_SETTLE_BAND = 1e-5

@@ -321,7 +321,10 @@ def deck(phase, header, netlist, gate_level=None, hold=False):
                   f"rhold_xp von hold_xp {HOLD_RESISTANCE:g} noisy=0",
                   f"rhold_sp vop hold_s {HOLD_RESISTANCE:g} noisy=0",
                   f"rhold_sn von hold_s {HOLD_RESISTANCE:g} noisy=0",
-                  "x_wire_vop vop 0 cparasitic c=40f", "x_wire_von von 0 cparasitic c=40f", ""]
+                  "x_wire_vop vop 0 cparasitic c=40f", "x_wire_von von 0 cparasitic c=40f",
+                  "* with the pair's bulk on its tail the direct operating point failed at three",
+                  "* crossings of the ranges without a start at the common mode",
+                  f".nodeset v(vop)={VMID} v(von)={VMID} v(hold_xp)={VMID} v(hold_xn)={VMID} v(hold_s)={VMID}", ""]
     else:
         lines += ["* F from an ideal hold stage at Vo = 0",
                   f"vvop vop 0 {VMID}", f"vvon von 0 {VMID}", ""]

@@ -42,7 +42,7 @@ the recorded runs beside CI are in `doc/runs.md`.
 | Gain error, normal mode | at most 1 % | 0.222 % | 0.213 % | 0.228 % | channel, extracted core |
 | Gain error, test mode by pins | at most 1 % | 0.210 % | 0.174 % | 0.229 % | testmode, extracted core |
 | Reading error, largest \|Vo - Vref dC/C\| | at most 4.5 mV | 0.467 mV | 0.458 mV | 0.526 mV | channel, extracted core |
-| Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.8e-06 % | model |
+| Nonlinearity over ±0.25 dC/C, of full scale | at most 0.1 % (0.05 % stretch) | 7.2e-07 % | 6.8e-07 % | 1.7e-06 % | model |
 | Model against transistors at dC/C = 0.2 | at most 1 % | 0.154 % | 0.165 % | 0.152 % | model and channel, extracted core |
 | Output noise at 125 C | at most 1.5 uV/rtHz (1.0 stretch), slow | | 0.673 uV/rtHz | | estimate from per-phase .noise |
 | Gm residual offset, worst of 20 seeds | at most 0.5 mV, typical | 0.117 mV | | | gm_offset, transistors |
