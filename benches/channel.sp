@@ -95,7 +95,7 @@ set xtrtol=7
 * the switch edges' femtocoulomb gate charges need no tighter step control than 0.1 pC
 option chgtol=1e-13
 * the solver's own wander of settled pairs, 0.25 mV at reltol 1e-4 and up to
-* 49 uV at 5e-5 (sf and fs), stays within 9 uV at 3e-5
+* 49 uV at 5e-5 (sf and fs), leaves every step inside the 45 uV band at 3e-5
 option reltol=3e-5
 set wr_vecnames
 set wr_singlescale

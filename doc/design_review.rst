@@ -318,8 +318,8 @@ covering test is part of later work, the table says so.
        c411d27, recorded runs): hold common mode -5.1 to +5.1 mV, largest
        single sample VCM + 0.239 V at ff, 3.0 V, 125 C, wake-up 10.0 to
        13.75 us, every step settled. At the locked corners the largest settled
-       single sample read 226.8 / 227.3 / 230.8 mV in the sign-off run of CI at
-       f48ca6d. Hold phase margins 65.6 to
+       single sample read 226.8 / 227.3 / 230.8 mV in the sign-off runs of CI at
+       f48ca6d and de5a034. Hold phase margins 65.6 to
        71.4 degrees at every corner and crossing (recorded runs).
    * - R23
      - The channel and test-mode benches read each step at its last even-odd

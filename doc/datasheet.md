@@ -103,7 +103,7 @@ The sensors that the channel supports are given under Supported sensor.
 ## Electrical characteristics
 
 Every figure below comes from the sign-off run of CI named in the project's
-runs record (commit f48ca6d, on 8 cores), at the corners of the specification: typical (tt,
+runs record (commit de5a034, on 8 cores), at the corners of the specification: typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff,
 3.6 V, 125 C, best-case passives), with VDDL at 1.2, 1.08 and 1.32 V. The
 source column says what was simulated: "extracted" is the whole channel in

@@ -46,6 +46,34 @@ alternated around their pair by up to ±8.7 mV at ff_3v0_hot and at most
 of each step, read from the same data files by a one-off script that is
 not part of the project, through the measurement's `samples`).
 
+### Short benches, model and noise at the crossings
+
+`make crossings` (`JOBS=5`) on 4812258, whose benches equal those of
+f48ca6d, after the hold stage's change:
+
+| Crossing | Shifter delay, ns | Shifter skew, ns | Bias start, us | Power-down, uA | VDDL absent, uA | Integrator PM, deg | Integrator CMFB PM, deg | Hold PM, deg | Hold CMFB PM, deg | Gm auto-zero PM, deg | Gm offset, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v0_hot | 2.027 | 1.502 | 0.179 | 0.0137 | 0.0096 | 78.61 | 92.62 | 68.63 | 69.10 | 103.6 | 0.0778 |
+| ff_3v0_hot | 1.449 | 1.134 | 0.151 | 0.0543 | 0.0447 | 76.02 | 91.75 | 67.51 | 65.58 | 101.8 | 0.137 |
+| ss_3v6_cold | 1.776 | 1.336 | 0.147 | 0.0061 | 0.0048 | 77.97 | 90.79 | 70.55 | 71.40 | 95.96 | 0.0334 |
+| ff_3v6_cold | 1.043 | 0.801 | 0.123 | 0.0145 | 0.0051 | 75.86 | 90.42 | 69.65 | 68.14 | 96.01 | 0.0113 |
+| sf | 1.589 | 1.209 | 0.147 | 0.0104 | 0.0045 | 77.36 | 91.26 | 68.93 | 68.78 | 98.33 | 0.0741 |
+| fs | 1.294 | 0.945 | 0.147 | 0.0073 | 0.0049 | 77.19 | 91.14 | 69.32 | 68.63 | 97.97 | 0.0130 |
+| tt_wcs | 1.426 | 1.058 | 0.159 | 0.0086 | 0.0045 | 78.23 | 91.20 | 69.77 | 70.38 | 97.70 | 0.0458 |
+| tt_bcs | 1.385 | 1.031 | 0.135 | 0.0086 | 0.0046 | 76.19 | 91.21 | 68.55 | 66.89 | 98.68 | 0.0372 |
+
+The model bench at the other six crossings (`signoff sim runs/crossings.toml
+model --corner C -j 3`): on 4812258 agreement 0.014 % at ff_3v6_cold,
+0.190 % at sf and 0.199 % at tt_bcs, every transistor run settled, and at
+ss_3v6_cold, fs and tt_wcs the bench stopped because the hold noise deck's
+operating point needed ngspice's transient fallback (notes, hold noise deck
+without a direct operating point). With the hold nodes started at VMID
+(de5a034) those three read 0.014 / 0.269 / 0.242 %, settled, and the noise
+bench at slow and 125 C read 0.673 uV/rtHz as before. The noise bench at the
+two hot 3.0 V crossings (`signoff sim runs/crossings.toml noise`, on
+4812258): 0.673 uV/rtHz at ss_3v0_hot, which is the slow corner at 125 C,
+and 0.696 uV/rtHz at ff_3v0_hot.
+
 ### Sensors at the ends of the loop gain
 
 The channel with the supported sensor at each end (`signoff sim CONFIG
@@ -77,17 +105,26 @@ the supported range starts at 1.8 pF with 2.3 pF.
 
 ### Sign-off run of CI
 
-`/usr/bin/time -v bash .ci/run` in a clean clone of f48ca6d, with the shared
-documents beside it, HOME set to an empty folder and CI=true, on 8 cores (one
-test-mode crossing run still finishing beside it for its first minutes):
-exit 0, 27 min 27 s of wall time and 159.7 minutes of CPU (9509 s + 71 s),
-SIGNOFF PASS for gm and laucap, 29 of 29 rows met and 4 of 4 planted faults
-caught, 205 tests passed. The CPU is over the 150 minutes of the budget, and
-the pending list holds it. By their run folders the channel took 19.4 /
+`/usr/bin/time -v bash .ci/run` in a clean clone, with the shared documents
+beside it, HOME set to an empty folder and CI=true, on 8 cores:
+
+| Commit | Wall time | CPU (user + system) | Verdicts |
+|---|---|---|---|
+| f48ca6d (one test-mode crossing run beside it for its first minutes) | 27 min 27 s | 159.7 min (9509 s + 71 s) | gm and laucap SIGNOFF PASS |
+| de5a034 (the hold noise deck's starting point, and documents) | 22 min 32 s | 129.9 min (7736 s + 58 s) | gm and laucap SIGNOFF PASS |
+
+Both exited 0 with 29 of 29 rows met, 4 of 4 planted faults caught and 205
+tests passed, and their values.csv files are identical for gm and laucap.
+The later run is inside the 150 minutes of the budget and the earlier one
+over it, with the same benches: the machine's CPU figure moved by 23 % between
+them. In the later run the channel took 15.5 / 16.2 / 15.1 minutes at
+typical / slow / fast and test mode 11.5 / 11.8 / 11.1 by their run folders,
+and the faults 353 s of wall time. Neither run was pinned to 2 cores. In the
+run of f48ca6d, by their run folders, the channel took 19.4 /
 19.7 / 19.2 minutes at typical / slow / fast, test mode 14.0 / 14.5 /
 13.5, the model 4.3 / 5.2 / 3.3, output_hold at ss, 3.0 V, 125 C 4.0, the
 flow 2.2 and a gm_offset seed about 50 s; the faults took 429 s of wall
-time. The run was not repeated on 2 cores.
+time.
 
 | Bench | Corner | Figures |
 |---|---|---|

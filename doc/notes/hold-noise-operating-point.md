@@ -8,7 +8,7 @@ fallback, which the bench refuses. The locked corners and the other
 crossings converged.
 
 Cause: the hold OTA's inputs and sense node reach their operating point only
-through 1e12-scale resistors to the outputs, and the solver started all of
+through 10 Gohm resistors to the outputs, and the solver started all of
 them from zero.
 
 Fix: the hold branch of the noise deck sets every hold node to VMID as a
