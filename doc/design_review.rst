@@ -343,6 +343,13 @@ covering test is part of later work, the table says so.
        the last two pairs of every step agreed within 11 uV, and at the eight
        crossings of the ranges in both modes once test mode ran at reltol
        5e-5 (recorded runs, crossings of the ranges).
+   * - R24, R25
+     - Tester limits (VALID by 14.6 us, TEST_DONE by two periods) rejected
+       good dies; the datasheet let CLK stop with EN.
+     - major
+     - Limits from the count (14.7 us, three periods); CLK runs 35
+       periods after EN falls.
+     - Cycle count.
    * - R29
      - With the hold stage's output sources at a quarter of their current
        the channel at slow does not settle, the model bench stopped there,

@@ -238,8 +238,9 @@ its start-up and every tail current are off, every phase is static, S1, S2
 and PM are tied together through their phi1 switches, and VOP and VON float.
 A detector on VDDA holds every level shifter in its power-down state while
 VDDL is missing, so the channel draws only leakage from VDDA whatever the
-order in which the supplies rise. The sequencer keeps running from CLK while
-EN is low; stop CLK to save its power as well.
+order in which the supplies rise. CLK must keep running for 35 clock periods
+after EN falls, until that boundary has passed, and can then be stopped to
+save the sequencer's power as well.
 
 ## Test modes
 
@@ -257,9 +258,9 @@ gain is the same as in normal mode.
 
 The sequenced test starts at the first sample boundary after the wake-up, so
 every one of its samples is read while VALID is high. TEST_RUN falling clears
-the sequence and TEST_DONE at once, and EN or TEST_EN falling clears both at
-the next boundary; the banks then follow TEST_SIGN. After the 128 samples the banks
-stay at -dC until TEST_RUN falls. The production test procedure is in the
+the sequence and TEST_DONE within three clock periods, and EN or TEST_EN
+falling clears both at the next boundary; the banks then follow TEST_SIGN.
+After the 128 samples the banks stay at -dC until TEST_RUN falls. The production test procedure is in the
 tester document.
 
 ## Application notes

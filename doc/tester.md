@@ -28,7 +28,7 @@ so the references need no trim.
 
 1. Power-up with RST_N and EN low. After 1 ms, IDDA is the power-down current.
 2. RST_N high, EN high with TEST_EN high and TEST_SIGN high. VALID must rise
-   13.3 to 14.6 us after EN (two samples of reset and eight of settling,
+   13.3 to 14.7 us after EN (two samples of reset and eight of settling,
    after a wait of up to one sample for the next boundary). IDDA is then the
    active current.
 3. By-pin test: with TEST_SIGN high, wait 16 samples and average VOP - VON
@@ -39,7 +39,7 @@ so the references need no trim.
    switch to -dC for 64 samples. Average Vo over samples 17 to 64 of each
    half. TEST_DONE must rise between 160 and 163 us after TEST_RUN and stay
    high until TEST_RUN falls. Lower TEST_RUN and check that TEST_DONE falls
-   within two clock periods.
+   within three clock periods.
 5. EN low: IDDA must fall back to the power-down figure within 10 us.
 
 The by-pin and sequenced tests read the same quantities. The sequenced test
@@ -55,7 +55,7 @@ The gain error is |(Vo+ - Vo-)/(2 x 0.2 Vref) - 1| and the offset is
 |---|---|---|---|
 | Power-down IDDA, 25 C | at most 0.3 uA | 2 uA at 3.6 V, 125 C, fast | 0.009 uA at typical, 27 C (recorded run); 0.080 uA at fast, 3.6 V, 125 C (sign-off run of CI) |
 | Active IDDA, 3.3 V, 25 C | 110 to 330 uA | 1.5 mW at 3.3 V, typical | 134 uA (slow, 3.0 V, -40 C) to 259 uA (fast, 3.6 V, 125 C); 179 uA at typical |
-| VALID after EN | 13.3 to 14.6 us | wake-up at most 40 us | 14.6 us with EN just after a boundary, at every corner (a count of samples) |
+| VALID after EN | 13.3 to 14.7 us | wake-up at most 40 us | at most 375.5 clock periods after EN, whatever its phase and with RST_N released with it |
 | Test gain error | at most 0.65 % | 1 % in both modes | 0.210 / 0.174 / 0.229 % at typical / slow / fast; 0.135 to 0.228 % at the crossings of the ranges; 0.031 to 0.166 % in three mismatch seeds at typical, on the benches before the settle check |
 | Offset | within ±2.0 mV | reading error at most 4.5 mV | 0.010 / 0.015 / 0.009 mV at typical / slow / fast |
 | TEST_DONE after TEST_RUN | 160 to 163 us | 64 + 64 samples | 128 samples plus the synchroniser and the wait for a boundary |
