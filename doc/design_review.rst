@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan of the channel was reviewed before design work by working concrete
-cases through it, and again later for one more case. Each finding below gives
-the failing case, its severity, the fix taken and the test or run that covers
-it. Figures in the last column come from the runs named there; where the
-covering test is part of later work, the table says so.
+cases through it, and again later for one more case. The landed channel was
+reviewed after its first cut and again after the operating-range work, and
+the plan of the digitiser before any design work on it. Each finding below
+gives the failing case, its severity, the fix taken and the test or run that
+covers it. Figures in the last column come from the runs named there; where
+the covering test is part of later work, the table says so. A finding whose
+repair has not landed is marked open, with its reason, and stands in the
+pending list of the sign-off configuration under the key named.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +354,38 @@ covering test is part of later work, the table says so.
      - Limits from the count (14.7 us, three periods); CLK runs 35
        periods after EN falls.
      - Cycle count.
+   * - R26
+     - In test mode S1 and S2 rest on the references, so six of the eight
+       stator switches and two level shifters are never switched at sort. A
+       die with one stator switch open passes every sort limit.
+     - major
+     - Open, because the stator drive has no sort step yet. The planned
+       step runs normal mode with no sensor and checks S1 and S2 against F,
+       REFP and REFN in an even and an odd sample.
+     - None yet (``sort-stator-drive``). The planned cover is a short bench
+       of that step and a planted fault with one stator switch open.
+   * - R27
+     - VALID was the AND of two flops that changed on the same rising edge,
+       so gate skew could give a runt pulse at the boundary before the first
+       valid sample, while F swaps.
+     - minor
+     - VALID comes from one falling-edge flop, which closes at slot 61.
+     - The logic testbench fails VALID outside phi3 and VALID not closed a
+       period before the Gm output gate (0 failures in the sign-off run of
+       CI at a9054c4). No check yet asserts that the flops behind every
+       other output change on different edges.
+   * - R28
+     - The model has no switch-charge or settling-residue term, so its
+       agreement figure is the transistors' own gain error and its
+       nonlinearity is that of an ideal loop. The transistors at typical
+       deviate from their best line by up to 0.087 % of full scale.
+     - major
+     - Open, because the model has not been extended yet. The planned model
+       carries the PM, plate and stator switch charge, the F-swap residue
+       and the hold stage's settling, each from block runs.
+     - None yet (``model-mechanisms``). The planned cover is the model
+       within 0.1 % of the transistors at every corner and a settled
+       transistor sweep of at least 11 points at typical and slow.
    * - R29
      - With the hold stage's output sources at a quarter of their current
        the channel at slow does not settle, the model bench stopped there,
@@ -363,6 +399,14 @@ covering test is part of later work, the table says so.
        fault read 1.132 % of agreement at typical and 31.4 % at slow, where its
        last pairs lay 58.6 mV apart, in the sign-off run of CI at 1031a30,
        and was caught.
+   * - R30
+     - The datasheet gives the boxcar's first sinc notch at 2.33 MHz, from
+       the phase length. The Gm output gate is open 20 half-periods
+       (390.6 ns) a phase, which puts the notch at 2.56 MHz.
+     - minor
+     - Open, because the datasheet has not been corrected yet. The window
+       and its notch are to be given from the gate timing.
+     - None yet (``boxcar-notch-figure``).
    * - R31
      - CI took 209 minutes of CPU and 112 minutes on 2 cores, close to the
        120 minutes a CI run may take.
@@ -379,3 +423,100 @@ covering test is part of later work, the table says so.
        cores (``taskset -c 0,1``) at 1031a30, with the same figures as the
        8-core run; 21 min 20 s and 127.5 minutes on 8 cores at 3cccb3b,
        where test mode runs at reltol 5e-5.
+   * - R32
+     - In six mismatch seeds at typical the test-mode gain error spread
+       over -0.05 to +0.54 %, against +0.07 to +0.31 % in normal mode,
+       mostly from the cap_cmim units of the two banks. The sort limit of
+       0.65 % rests on three seeds.
+     - major
+     - Open, because the test's dC/C still depends on unit mismatch. The
+       planned fix rotates the units between bank A and bank B over the
+       sequenced test, or enlarges them, and derives the sort limit from at
+       least 20 seeds.
+     - None yet (``sort-limit-seeds``). The planned cover is test mode
+       over at least 20 fixed seeds at typical with the test-mode minus
+       normal-mode gain difference printed for each.
+   * - R33
+     - Mismatch moves the hold stage's common mode by about 11 mV (sigma)
+       at typical, and the output that F does not sit on carries twice that
+       error. In 7 of 20 DC seeds a single sample at dC/C = +0.25 left
+       VCM ± 0.25 V.
+     - major
+     - Open, because the CMFB has not been redesigned yet. The planned
+       CMFB sets the whole load current from its sense capacitors, or has
+       enough gain and area that mirror mismatch no longer sets the common
+       mode.
+     - None yet (``hold-cm-mismatch``). The planned cover is a clocked
+       short bench of the hold stage, at most 3 mV worst of 20 fixed seeds
+       at typical and within ±3 mV nominal at every corner and crossing.
+   * - R34
+     - The settle check compares two pairs of the same parity, so a cycle
+       at fs/4 reads settled in two of its four phases, and a 4 mV creep
+       with a 200-sample time constant reads settled while 3.8 mV off.
+     - minor
+     - Open, because the check has not been replaced yet. The planned rule
+       reads the last six samples, fails a cycle and a trend and passes the
+       solver's wander of about ±35 uV, each with its bound.
+     - None yet (``settle-check-rule``). The planned cover is known-answer
+       tests in both orders and dC/C = +0.2 held for 200 samples at the fast
+       corner.
+   * - R35
+     - Open findings of the review stood neither in this table nor in the
+       pending list, so a release could have been cut with them open.
+     - major
+     - Every finding stands in this table as repaired, with its run, or as
+       open, with its reason and the key under which it stands in the
+       pending list.
+     - This table and the pending list, read against every finding of the
+       review.
+   * - R36
+     - The channel bench's loop gain reads 1.62 at typical and 1.59 at
+       fast, against 0.93 and 1.12 from the model's block runs, because its
+       median ratio follows the hold stage's common-mode refresh tail.
+     - minor
+     - Open, because the estimator has not been changed yet. The planned
+       estimator takes L from the even-odd pairs where the loop's error
+       dominates and prints the tail's ratio apart.
+     - None yet (``loop-gain-reading``). The planned cover is a known-answer
+       test with both modes of unequal ratios in both orders, and the
+       channel's L within 10 % of the model's at the locked corners.
+   * - R37
+     - The digitiser as planned would have taken CI to about 190 minutes
+       of CPU and more than 95 minutes on 2 cores.
+     - blocker
+     - The plan was fixed: about 24 samples a corner with PWL phases from
+       the RTL, the whole chain as a recorded make target, and at most 10
+       minutes of CPU for the digitiser's rows.
+     - Later work (``digitiser``). The digitiser is not built.
+   * - R38
+     - A sample-by-sample check against a free-running model fails a
+       correct circuit, because the ideal loop puts y at exactly zero about
+       one sample in ten.
+     - major
+     - The plan was fixed: the model's DAC follows the transistors' bits,
+       and a decision counts as wrong only outside the comparator's offset
+       band.
+     - Later work (``digitiser``). The digitiser is not built.
+   * - R39
+     - The noise budget of the digitiser left out the first integrator's
+       flicker noise, 0.37 uV/rtHz on Vo, against a 0.25 uV/rtHz limit.
+     - major
+     - The plan was fixed: CDS on the first integrator's OTA, the limit at
+       0.21 uV/rtHz, and a per-phase .noise row at slow, 125 C.
+     - Later work (``digitiser``). The digitiser is not built.
+   * - R40
+     - A decimator clocked by CLK would draw about 0.4 mW, against 0.25 mW
+       for the whole digitiser.
+     - minor
+     - The plan was fixed: the decimator is clocked once a sample from a
+       sequencer output declared as a generated clock.
+     - Later work (``digitiser``). The digitiser is not built.
+   * - R41
+     - A late comparator decision could reach the DAC and the decimator as
+       different bits, an unshaped error of up to 0.75 % of full scale in
+       one code.
+     - minor
+     - The plan was fixed: the comparator latches at a fixed slot, and one
+       register at least three slots later drives both the DAC and the
+       decimator.
+     - Later work (``digitiser``). The digitiser is not built.

@@ -88,7 +88,10 @@ read at the worse of its last two pairs.
 
 That CI run took 22 min 32 s on 8 cores and 129.9 minutes of CPU (7736 s
 user and 58 s system), inside the 30 minutes and 150 minutes that the
-simulation budget allows. Its verdicts were SIGNOFF PASS for `gm` and for
+simulation budget allows. The later run of a9054c4, which changes only the
+production test procedure, the datasheet and the design review, printed the
+same figures for every row in the table above in 14 min 47 s and 88.4 minutes
+of CPU (5267 s user and 38 s system), on 8 cores in a clean clone. Its verdicts were SIGNOFF PASS for `gm` and for
 `laucap`, where all 29 rows were met and all four planted faults were
 caught, and `make test` passed 205 tests. The run before it, of f48ca6d,
 which differs only in the hold noise deck's starting point and in
@@ -135,7 +138,9 @@ OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 kit under
 `PDK_ROOT`). It runs every bench at the typical, slow and fast corners and
 holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending` with its reason.
+listed in `signoff/pending` with its reason. That list also holds, under keys
+without a colon, the parts not built yet and the open findings of the design
+review (`doc/design_review.rst`), and no release is cut while it holds a row.
 
 ## Use
 

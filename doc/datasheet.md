@@ -260,8 +260,8 @@ The sequenced test starts at the first sample boundary after the wake-up, so
 every one of its samples is read while VALID is high. TEST_RUN falling clears
 the sequence and TEST_DONE within three clock periods, and EN or TEST_EN
 falling clears both at the next boundary; the banks then follow TEST_SIGN.
-After the 128 samples the banks stay at -dC until TEST_RUN falls. The production test procedure is in the
-tester document.
+After the 128 samples the banks stay at -dC until TEST_RUN falls. The
+production test procedure is in the tester document.
 
 ## Application notes
 

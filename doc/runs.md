@@ -112,14 +112,18 @@ beside it, HOME set to an empty folder and CI=true, on 8 cores:
 |---|---|---|---|
 | f48ca6d (one test-mode crossing run beside it for its first minutes) | 27 min 27 s | 159.7 min (9509 s + 71 s) | gm and laucap SIGNOFF PASS |
 | de5a034 (the hold noise deck's starting point, and documents) | 22 min 32 s | 129.9 min (7736 s + 58 s) | gm and laucap SIGNOFF PASS |
+| a9054c4 (the tester's timing limits and the datasheet's power-down clock, documents only) | 14 min 47 s | 88.4 min (5267 s + 38 s) | gm and laucap SIGNOFF PASS |
 
-Both exited 0 with 29 of 29 rows met, 4 of 4 planted faults caught and 205
-tests passed, and their values.csv files are identical for gm and laucap.
-The later run is inside the 150 minutes of the budget and the earlier one
-over it, with the same benches: the machine's CPU figure moved by 23 % between
-them. In the later run the channel took 15.5 / 16.2 / 15.1 minutes at
-typical / slow / fast and test mode 11.5 / 11.8 / 11.1 by their run folders,
-and the faults 353 s of wall time. Neither run was pinned to 2 cores. In the
+All three exited 0 with 29 of 29 rows met, 4 of 4 planted faults caught and
+205 tests passed. The values.csv files of the first two are identical for gm
+and laucap, and every figure of the README's results table read the same in
+the run of a9054c4.
+The runs of de5a034 and a9054c4 are inside the 150 minutes of the budget and
+that of f48ca6d over it, with the same benches: the machine's CPU figure
+moved by 23 % between the first two and by 32 % between the last two. In the
+run of de5a034 the channel took 15.5 / 16.2 / 15.1 minutes at typical /
+slow / fast and test mode 11.5 / 11.8 / 11.1 by their run folders, and the
+faults 353 s of wall time. No run was pinned to 2 cores. In the
 run of f48ca6d, by their run folders, the channel took 19.4 /
 19.7 / 19.2 minutes at typical / slow / fast, test mode 14.0 / 14.5 /
 13.5, the model 4.3 / 5.2 / 3.3, output_hold at ss, 3.0 V, 125 C 4.0, the
